@@ -1,0 +1,44 @@
+# Squill build and checks
+
+CONFIG := signoff/squill.toml
+BUILD := build
+IVERILOG ?= iverilog
+PYTHON ?= python3
+
+.PHONY: all rtl test signoff channel bench check clean
+
+all: rtl
+
+rtl: $(BUILD)/sim/sequencer.vvp
+
+$(BUILD)/sim/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# One bench at the typical corner, for example: make bench BENCH=held
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner typ
+
+channel: rtl
+	signoff sim $(CONFIG) channel --corner typ
+
+clean:
+	rm -rf $(BUILD)
+
+# Everything that CI runs
+check: rtl
+	$(PYTHON) -m pytest -q tests
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	signoff lock
+	@echo "== signoff/pending"
+	@cat signoff/pending

@@ -1,0 +1,38 @@
+Squill channel: gain and a small pulse after a long read
+.include $ROOT/circuit/shaper_cr.spice
+.include $ROOT/circuit/shaper_pole.spice
+.include $ROOT/circuit/shaper_mfb.spice
+.include $ROOT/circuit/slow_shaper.spice
+.include $ROOT/circuit/channel.spice
+.include $ROOT/benches/common/supplies.sp
+.include $ROOT/benches/common/preamplifier.sp
+.include $ROOT/benches/common/sequencer.sp
+
+* Pulses of 2000, 5000 and 9000 e, a 5000 e pulse read for 3 us, then 500 e right after re-arm
+VSTEP step 0 pwl(0 0
++ 2u 0 2.02u {2000*electron}
++ 6u {2000*electron} 6.02u {7000*electron}
++ 10u {7000*electron} 10.02u {16000*electron}
++ 14u {16000*electron} 14.02u {21000*electron}
++ 17.6u {21000*electron} 17.62u {21500*electron})
+VREQ read_req_source 0 pwl(0 0 14.5u 0 14.501u {vddd} 17u {vddd} 17.001u 0)
+RREQ read_req_source read_req 1k noisy=0
+
+XDUT in out trig trk wr rd trim0 trim1 trim2 vdd vddd 0 channel
+
+.control
+save v(step) v(xdut.shout) v(out) v(trk) v(rd) v(valid) v(trig_out) v(vddd)
+tran 2n 20u 0 10n
+set wr_vecnames
+set wr_singlescale
+let step = v(step)
+let shout = v(xdut.shout)
+let out = v(out)
+let trk = v(trk)
+let rd = v(rd)
+let valid = v(valid)
+let trig_out = v(trig_out)
+let vddd = v(vddd)
+wrdata channel_waves.txt step shout out trk rd valid trig_out vddd
+.endc
+.end

@@ -1,0 +1,61 @@
+Squill stretcher held error, four pulses at 10, 50, 95 and 100 percent of full scale
+
+.param fullscale=1.2 baseline=0.4 tau=0.125u period=3u start=0.2u
+.param write_delay=0.1u write_time=0.65u gap_time=50n read_time=1u
+
+* supplies
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* bias units
+IBN vdd vbn 10u
+XMBN vbn vbn 0 0 sg13_hv_nmos w=2u l=2u
+IBP vbp 0 10u
+XMBP vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u
+
+* shaper-like input, CR-RC4 peaking at 4 tau
+.func shape(x) {u(x)*(x/tau)*(x/tau)*(x/tau)*(x/tau)*exp(4-x/tau)/256}
+BSHAPER source 0 V = {baseline} + {fullscale}*(0.10*shape(time-start) + 0.50*shape(time-start-period)
++ + 0.95*shape(time-start-2*period) + 1.00*shape(time-start-3*period))
+RSOURCE source st_in 300
+
+* logic phases, 1 ns edges
+VTRK trk_logic 0 PULSE({vddd} 0 {start+write_delay} 1n 1n {write_time+2*gap_time+read_time-1n} {period})
+VWR wr_logic 0 PULSE({vddd} 0 {start+write_delay+write_time} 1n 1n {2*gap_time+read_time-1n} {period})
+VRD rd_logic 0 PULSE(0 {vddd} {start+write_delay+write_time+gap_time} 1n 1n {read_time-1n} {period})
+VVALID valid 0 PULSE(0 {vddd} {start+write_delay+write_time+gap_time+0.4u} 1n 1n {read_time-0.4u-1n} {period})
+
+* kit buffers and level shifters
+XBTRK trk_buffered trk_logic vddd 0 sg13g2_buf_1
+XBWR wr_buffered wr_logic vddd 0 sg13g2_buf_1
+XBRD rd_buffered rd_logic vddd 0 sg13g2_buf_1
+XLTRK trk_buffered trk trkb vddd vdd 0 level_up
+XLWR wr_buffered wr wrb vddd vdd 0 level_up
+XLRD rd_buffered rd rdb vddd vdd 0 level_up
+
+* wire loads of the phase lines and the stretcher links
+XWTRK trk 0 cparasitic c=20f
+XWTRKB trkb 0 cparasitic c=20f
+XWWR wr 0 cparasitic c=20f
+XWWRB wrb 0 cparasitic c=20f
+XWRD rd 0 cparasitic c=20f
+XWRDB rdb 0 cparasitic c=20f
+XWIN st_in 0 cparasitic c=20f
+XWDRIVE drive 0 cparasitic c=20f
+XWOUT out 0 cparasitic c=20f
+
+* device under test
+XSTRETCHER st_in st_hold st_hold drive out trk wr rd trkb wrb rdb vbn vbp vdd 0 stretcher
+XBUFFER drive out out vbn vbp vdd 0 output_buffer
+CLOAD out 0 5p
+
+.control
+set num_threads=1
+save st_in out valid rd_logic
+tran 1n 12.2u
+linearize st_in out valid rd_logic
+set wr_singlescale
+set wr_vecnames
+wrdata held_trace.txt st_in out valid rd_logic
+.endc
+.end

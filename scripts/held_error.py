@@ -1,0 +1,58 @@
+"""Held-peak error of the stretcher: read output against the peak at the stretcher input."""
+
+import argparse
+import os
+
+import numpy as np
+
+from traces import TraceError, fail, logic_intervals, read_trace, run_folder, value_at
+
+
+def held_errors(trace, sample_delay=0.8e-6):
+    """Per pulse: worst error over the VALID window and error at the sample point, in volts."""
+    time = trace["time"]
+    reads = logic_intervals(time, trace["rd_logic"])
+    windows = logic_intervals(time, trace["valid"])
+    if not windows:
+        raise TraceError("no complete VALID window")
+    results = []
+    previous_end = time[0]
+    for valid_start, valid_end in windows:
+        starts = [start for start, end in reads if start <= valid_start <= end]
+        if not starts:
+            raise TraceError(f"VALID at {valid_start:.4g} s lies outside every read")
+        read_start = starts[0]
+        before = (time >= previous_end) & (time <= read_start)
+        if not np.any(before):
+            raise TraceError(f"no input samples before the read at {read_start:.4g} s")
+        peak = np.max(trace["st_in"][before])
+        inside = (time >= valid_start) & (time <= valid_end)
+        if not np.any(inside):
+            raise TraceError(f"no samples in the VALID window at {valid_start:.4g} s")
+        worst = np.max(np.abs(trace["out"][inside] - peak))
+        sample = value_at(time, trace["out"], read_start + sample_delay) - peak
+        results.append((peak, worst, sample))
+        previous_end = valid_end
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("trace", nargs="?", default=os.path.join(run_folder(), "held_trace.txt"))
+    parser.add_argument("--sample-delay", type=float, default=0.8e-6)
+    arguments = parser.parse_args()
+    try:
+        trace = read_trace(arguments.trace, ["time", "st_in", "out", "valid", "rd_logic"])
+        results = held_errors(trace, arguments.sample_delay)
+    except TraceError as error:
+        fail(str(error))
+    for number, (peak, worst, sample) in enumerate(results, start=1):
+        print(f"held_peak_{number}_v = {peak:.6f}")
+        print(f"held_error_{number}_mv = {worst * 1e3:.4f}")
+        print(f"held_error_sample_{number}_mv = {sample * 1e3:.4f}")
+    print(f"held_error_mv = {max(worst for _, worst, _ in results) * 1e3:.4f}")
+    print(f"held_error_sample_mv = {max(abs(sample) for _, _, sample in results) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()
