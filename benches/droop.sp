@@ -7,11 +7,8 @@ Squill stretcher droop, 10 and 95 percent pulses each read for 11 us
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
 
-* bias units
-IBN vdd vbn 10u
-XMBN vbn vbn 0 0 sg13_hv_nmos w=2u l=2u
-IBP vbp 0 10u
-XMBP vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u
+* bias block
+XBIAS vdd 0 vbn vbp vmid vls vth bias
 
 * shaper-like input, CR-RC4 peaking at 4 tau
 .func shape(x) {u(x)*(x/tau)*(x/tau)*(x/tau)*(x/tau)*exp(4-x/tau)/256}

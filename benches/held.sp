@@ -1,4 +1,4 @@
-Squill stretcher held error, four pulses at 10, 50, 95 and 100 percent of full scale
+Squill stretcher held error, pulses of 100, 10, 95 and 50 percent of full scale
 
 .param fullscale=1.2 baseline=0.4 tau=0.125u period=3u start=0.2u
 .param write_delay=0.1u write_time=0.65u gap_time=50n read_time=1u
@@ -7,16 +7,14 @@ Squill stretcher held error, four pulses at 10, 50, 95 and 100 percent of full s
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
 
-* bias units
-IBN vdd vbn 10u
-XMBN vbn vbn 0 0 sg13_hv_nmos w=2u l=2u
-IBP vbp 0 10u
-XMBP vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u
+* bias block
+XBIAS vdd 0 vbn vbp vmid vls vth bias
 
 * shaper-like input, CR-RC4 peaking at 4 tau
+* A small pulse follows the full-scale one, so track must pull the hold back down.
 .func shape(x) {u(x)*(x/tau)*(x/tau)*(x/tau)*(x/tau)*exp(4-x/tau)/256}
-BSHAPER source 0 V = {baseline} + {fullscale}*(0.10*shape(time-start) + 0.50*shape(time-start-period)
-+ + 0.95*shape(time-start-2*period) + 1.00*shape(time-start-3*period))
+BSHAPER source 0 V = {baseline} + {fullscale}*(1.00*shape(time-start) + 0.10*shape(time-start-period)
++ + 0.95*shape(time-start-2*period) + 0.50*shape(time-start-3*period))
 RSOURCE source st_in 300
 
 * logic phases, 1 ns edges

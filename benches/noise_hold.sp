@@ -3,11 +3,8 @@ Squill stretcher and output buffer output noise in read and in write
 * supplies
 VDD st_vdd 0 {vdd}
 
-* bias units
-IBN st_vdd st_vbn 10u
-XMBN st_vbn st_vbn 0 0 sg13_hv_nmos w=2u l=2u
-IBP st_vbp 0 10u
-XMBP st_vbp st_vbp st_vdd st_vdd sg13_hv_pmos w=4u l=2u
+* bias block
+XBIAS st_vdd 0 st_vbn st_vbp st_vmid st_vls st_vth bias
 
 * static phase levels
 VHIGH st_high 0 {vdd}

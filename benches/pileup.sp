@@ -3,6 +3,7 @@ Squill channel: pile-up pairs
 .include $ROOT/circuit/shaper_pole.spice
 .include $ROOT/circuit/shaper_mfb.spice
 .include $ROOT/circuit/slow_shaper.spice
+.include $ROOT/circuit/fast_shaper.spice
 .include $ROOT/circuit/channel.spice
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/preamplifier.sp
@@ -27,21 +28,21 @@ VSTEP step 0 pwl(0 0
 + 24.6u {43500*electron} 24.62u {44000*electron})
 VREQ read_req 0 0
 
-XDUT in out trig trk wr rd trim0 trim1 trim2 vdd vddd 0 channel
+XDUT in out trig trk_n wr_n rd trim0 trim1 trim2 vdd vddd 0 channel
 
 .control
-save v(step) v(xdut.shout) v(out) v(trk) v(rd) v(valid) v(trig_out) v(vddd)
+save v(step) v(xdut.shout) v(out) v(trk_n) v(rd) v(valid) v(trig_out) v(vddd)
 tran 2n 27u 0 10n
 set wr_vecnames
 set wr_singlescale
 let step = v(step)
 let shout = v(xdut.shout)
 let out = v(out)
-let trk = v(trk)
+let trk_n = v(trk_n)
 let rd = v(rd)
 let valid = v(valid)
 let trig_out = v(trig_out)
 let vddd = v(vddd)
-wrdata pileup_waves.txt step shout out trk rd valid trig_out vddd
+wrdata pileup_waves.txt step shout out trk_n rd valid trig_out vddd
 .endc
 .end

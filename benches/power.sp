@@ -3,6 +3,7 @@ Squill channel: power from both supplies
 .include $ROOT/circuit/shaper_pole.spice
 .include $ROOT/circuit/shaper_mfb.spice
 .include $ROOT/circuit/slow_shaper.spice
+.include $ROOT/circuit/fast_shaper.spice
 .include $ROOT/circuit/channel.spice
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/preamplifier.sp
@@ -14,7 +15,7 @@ VSTEP step 0 pwl(0 0
 + 6u {5000*electron} 6.02u {14000*electron})
 VREQ read_req 0 0
 
-XDUT in out trig trk wr rd trim0 trim1 trim2 vdd vddd 0 channel
+XDUT in out trig trk_n wr_n rd trim0 trim1 trim2 vdd vddd 0 channel
 
 .control
 save i(vdd) i(vddd) v(vdd) v(vddd)

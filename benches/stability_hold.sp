@@ -3,11 +3,8 @@ Squill stretcher and output buffer loop gains, each loop broken at an amplifier 
 * supplies
 VDD st_vdd 0 {vdd}
 
-* bias units
-IBN st_vdd st_vbn 10u
-XMBN st_vbn st_vbn 0 0 sg13_hv_nmos w=2u l=2u
-IBP st_vbp 0 10u
-XMBP st_vbp st_vbp st_vdd st_vdd sg13_hv_pmos w=4u l=2u
+* bias block
+XBIAS st_vdd 0 st_vbn st_vbp st_vmid st_vls st_vth bias
 
 * static phase levels
 VLEVEL st_level 0 1.0
@@ -32,7 +29,9 @@ VPW10 st_w10_hold st_w10_sense 0 ac 1
 IW10 st_w10_hold 0 10u
 CW10 st_w10_out 0 5p
 
-* write loop, full-scale slewing current of the hold and the buffer input preset
+* write loop, full-scale slewing current
+* A full-scale pulse rises at up to 4.4 V/us, and in write the pull-up charges the 2 pF hold and
+* the 2 pF buffer input preset together, so we bias it at 18 uA.
 XW18 st_level st_w18_hold st_w18_sense st_w18_drive st_w18_out 0 st_high 0 st_high 0 st_high st_vbn st_vbp st_vdd 0 stretcher
 XW18BUF st_w18_drive st_w18_out st_w18_out st_vbn st_vbp st_vdd 0 output_buffer
 VPW18 st_w18_hold st_w18_sense 0 ac 1

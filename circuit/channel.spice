@@ -1,5 +1,5 @@
 * Squill channel top level
-.subckt channel IN OUT TRIG TRK WR RD TRIM0 TRIM1 TRIM2 VDD VDDD VSS
+.subckt channel IN OUT TRIG TRK_N WR_N RD TRIM0 TRIM1 TRIM2 VDD VDDD VSS
 
 * bias and references
 XBIAS VDD VSS VBN VBP VMID VLS VTH bias
@@ -11,12 +11,13 @@ XUP_T2 TRIM2 T2 T2B VDDD VDD VSS level_up
 
 * slow path
 XSLOW IN SHOUT VMID VLS T0 T1 T2 T0B T1B T2B VBN VBP VDD VSS slow_shaper
-XSTRETCH SHOUT DRIVE OUT TRK_H WR_H RD_H TRK_HB WR_HB RD_HB VBN VBP VDD VSS stretcher
-XBUFFER DRIVE OUT VBN VBP VDD VSS output_buffer
+XSTRETCH SHOUT HOLD HOLD DRIVE OUT TRK_H WR_H RD_H TRK_HB WR_HB RD_HB VBN VBP VDD VSS stretcher
+XBUFFER DRIVE OUT OUT VBN VBP VDD VSS output_buffer
 
 * phase level shifters
-XUP_TRK TRK TRK_H TRK_HB VDDD VDD VSS level_up
-XUP_WR WR WR_H WR_HB VDDD VDD VSS level_up
+* Track and write arrive active low, so the shifters' complement outputs carry them.
+XUP_TRK TRK_N TRK_HB TRK_H VDDD VDD VSS level_up
+XUP_WR WR_N WR_HB WR_H VDDD VDD VSS level_up
 XUP_RD RD RD_H RD_HB VDDD VDD VSS level_up
 
 * trigger path

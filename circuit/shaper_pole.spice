@@ -8,5 +8,5 @@ XAMP VMID VG OUT VBN VBP VDD VSS miller_amp
 
 * Feedback network
 XRF OUT VG VSS rppd w=1u l=148.5u                                   ; 38.2 kOhm times 3 pF is the synthesis real-pole time constant
-XCF OUT VG VMID T0 T1 T2 T0B T1B T2B VDD VSS trim_cap c=2.82p wsw=2u ; 0.94 of 3 pF for the amplifiers' delay, as in S1
+XCF OUT VG VSS T0 T1 T2 T0B T1B T2B VDD VSS trim_cap c=2.82p wsw=2u ; 0.94 of 3 pF for the amplifiers' delay, as in S1
 .ends shaper_pole

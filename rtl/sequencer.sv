@@ -5,7 +5,8 @@
 // second trigger inside it discards the pulse, otherwise the held peak is read for at least
 // 1 us and VALID marks the part of the read in which OUT has settled. Every phase change passes
 // through a cycle with all phases low, and the channel ignores triggers until 2 us after the
-// last one and 0.3 us after a read.
+// last one and 0.3 us after a read. The track and write lines leave the sequencer active low, so
+// that the stretcher tracks whenever the logic drives all its outputs low.
 `timescale 1ns / 1ps
 
 module sequencer #(
@@ -19,8 +20,8 @@ module sequencer #(
     input  logic rst_n,
     input  logic trig,
     input  logic read_req,
-    output logic trk,
-    output logic wr,
+    output logic trk_n,
+    output logic wr_n,
     output logic rd,
     output logic valid,
     output logic trig_out,
@@ -149,13 +150,13 @@ module sequencer #(
   // reaches the level shifters and the switches of the hold node.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trk <= 1'b1;
-      wr <= 1'b1;
+      trk_n <= 1'b0;
+      wr_n <= 1'b0;
       rd <= 1'b0;
       valid <= 1'b0;
     end else begin
-      trk <= (next_state == TRACK) || (next_state == DEAD);
-      wr <= (next_state == TRACK) || (next_state == DEAD) || (next_state == WRITE);
+      trk_n <= !((next_state == TRACK) || (next_state == DEAD));
+      wr_n <= !((next_state == TRACK) || (next_state == DEAD) || (next_state == WRITE));
       rd <= (next_state == READ);
       valid <= (next_state == READ) && (next_count >= 6'(VALID_DELAY_CYCLES));
     end

@@ -13,7 +13,7 @@ FULL_SCALE = 1.2
 SAMPLE_DELAY = 0.8e-6
 GROUP_GAP = 1.0e-6
 
-READ_COLUMNS = ("step", "shout", "out", "trk", "rd", "valid", "trig_out", "vddd")
+READ_COLUMNS = ("step", "shout", "out", "trk_n", "rd", "valid", "trig_out", "vddd")
 TRIGGER_COLUMNS = ("step", "trig_out", "vddd")
 POWER_COLUMNS = ("vdd", "supply_current", "vddd", "logic_current")
 
@@ -117,7 +117,7 @@ def read_groups(waves):
     groups = group_steps(steps)
     read_starts = crossings(time, waves["rd"], level, rising=True)
     read_ends = crossings(time, waves["rd"], level, rising=False)
-    write_starts = crossings(time, waves["trk"], level, rising=False)
+    write_starts = crossings(time, waves["trk_n"], level, rising=True)
     valid_starts = crossings(time, waves["valid"], level, rising=True)
     valid_ends = crossings(time, waves["valid"], level, rising=False)
 

@@ -22,7 +22,7 @@ class Record:
         self.step = np.zeros(n)
         self.shout = np.full(n, BASELINE)
         self.out = np.full(n, BASELINE)
-        self.trk = np.full(n, VDDD)
+        self.trk_n = np.zeros(n)
         self.rd = np.zeros(n)
         self.valid = np.zeros(n)
         self.trig_out = np.zeros(n)
@@ -40,7 +40,7 @@ class Record:
         peak = BASELINE + 120e-6 * electrons if peak is None else peak
         bump = np.exp(-0.5 * ((self.time - when - 0.5e-6) / 0.15e-6) ** 2)
         self.shout = np.maximum(self.shout, BASELINE + (peak - BASELINE) * bump)
-        self.trk[self.between(when + write_delay, when + 2.2e-6)] = 0.0
+        self.trk_n[self.between(when + write_delay, when + 2.2e-6)] = VDDD
         self.trig_out[self.between(when + 0.1e-6, when + 0.15e-6)] = VDDD
         if read:
             start = when + 0.85e-6

@@ -5,8 +5,10 @@ import sys
 import numpy as np
 import pytest
 
-from droop import droops
-from traces import TraceError
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), os.pardir, "scripts"))
+
+from droop import droops  # noqa: E402
+from traces import TraceError  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), os.pardir, "scripts", "droop.py")
 CASES = os.path.join(os.path.dirname(__file__), "cases")

@@ -5,8 +5,10 @@ import sys
 import numpy as np
 import pytest
 
-from held_error import held_errors
-from traces import TraceError, read_trace
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), os.pardir, "scripts"))
+
+from held_error import held_errors  # noqa: E402
+from traces import TraceError, read_trace  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), os.pardir, "scripts", "held_error.py")
 CASES = os.path.join(os.path.dirname(__file__), "cases")

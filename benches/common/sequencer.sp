@@ -1,11 +1,12 @@
 * Sequencer RTL in d_cosim, with kit cells at its ports
-* Needs nodes clk, rst_n, read_req (bench, 1.2 V) and trig (channel); gives trk wr rd valid trig_out pileup.
+* Needs nodes clk, rst_n, read_req (bench, 1.2 V) and trig (channel); gives trk_n wr_n rd valid trig_out pileup.
 
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/sequencer.vvp"]
 * The input bridge has one threshold. With a band between in_low and in_high it passes an
 * unknown state on slow edges, and Icarus then sees two rising edges (0 to x, x to 1) per clock.
 .model logic_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd})
-.model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
+* Output edges are 1 ns, because 100 ps edges stalled the time step where two outputs fell together.
+.model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 
 * Input cells (the kit orders the ports X A VDD VSS)
 XSEQ_CLK seq_clk clk vddd 0 sg13g2_buf_1
@@ -14,12 +15,12 @@ XSEQ_TRIG seq_trig trig vddd 0 sg13g2_buf_1
 XSEQ_REQ seq_read_req read_req vddd 0 sg13g2_buf_1
 ASEQ_IN [seq_clk seq_rst_n seq_trig seq_read_req] [d_clk d_rst_n d_trig d_read_req] logic_in
 
-ASEQ [d_clk d_rst_n d_trig d_read_req] [d_trk d_wr d_rd d_valid d_trig_out d_pileup] sequencer_rtl
+ASEQ [d_clk d_rst_n d_trig d_read_req] [d_trk_n d_wr_n d_rd d_valid d_trig_out d_pileup] sequencer_rtl
 
 * Output cells
-ASEQ_OUT [d_trk d_wr d_rd d_valid d_trig_out d_pileup] [seq_trk seq_wr seq_rd seq_valid seq_trig_out seq_pileup] logic_out
-XSEQ_TRK trk seq_trk vddd 0 sg13g2_buf_1
-XSEQ_WR wr seq_wr vddd 0 sg13g2_buf_1
+ASEQ_OUT [d_trk_n d_wr_n d_rd d_valid d_trig_out d_pileup] [seq_trk_n seq_wr_n seq_rd seq_valid seq_trig_out seq_pileup] logic_out
+XSEQ_TRK trk_n seq_trk_n vddd 0 sg13g2_buf_1
+XSEQ_WR wr_n seq_wr_n vddd 0 sg13g2_buf_1
 XSEQ_RD rd seq_rd vddd 0 sg13g2_buf_1
 XSEQ_VALID valid seq_valid vddd 0 sg13g2_buf_1
 XSEQ_TRIG_OUT trig_out seq_trig_out vddd 0 sg13g2_buf_1
