@@ -48,15 +48,20 @@ module sequencer #(
   end
 
   // Two-stage synchroniser
+  // The first stage samples on the falling clock edge, which leaves it half a period (25 ns) to
+  // resolve and starts the write half a period sooner after a trigger.
   logic [1:0] sync_first, sync_second, seen;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) sync_first <= 2'b00;
+    else sync_first <= edge_count;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      sync_first  <= 2'b00;
       sync_second <= 2'b00;
       seen        <= 2'b00;
     end else begin
-      sync_first  <= edge_count;
       sync_second <= sync_first;
       seen        <= sync_second;
     end

@@ -1,4 +1,4 @@
-* Sequencer RTL in d_cosim, with kit cells at its ports
+* Sequencer RTL in d_cosim, with kit cells at its outputs
 * Needs nodes clk, rst_n, read_req (bench, 1.2 V) and trig (channel); gives trk_n wr_n rd valid trig_out pileup.
 
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/sequencer.vvp"]
@@ -8,12 +8,9 @@
 * Output edges are 1 ns, because 100 ps edges stalled the time step where two outputs fell together.
 .model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 
-* Input cells (the kit orders the ports X A VDD VSS)
-XSEQ_CLK seq_clk clk vddd 0 sg13g2_buf_1
-XSEQ_RST seq_rst_n rst_n vddd 0 sg13g2_buf_1
-XSEQ_TRIG seq_trig trig vddd 0 sg13g2_buf_1
-XSEQ_REQ seq_read_req read_req vddd 0 sg13g2_buf_1
-ASEQ_IN [seq_clk seq_rst_n seq_trig seq_read_req] [d_clk d_rst_n d_trig d_read_req] logic_in
+* Inputs reach the logic through the bridge alone, because the kit cells that would sit there drive no
+* analog block and a clock cell there forced small time steps at every edge.
+ASEQ_IN [clk rst_n trig read_req] [d_clk d_rst_n d_trig d_read_req] logic_in
 
 ASEQ [d_clk d_rst_n d_trig d_read_req] [d_trk_n d_wr_n d_rd d_valid d_trig_out d_pileup] sequencer_rtl
 
