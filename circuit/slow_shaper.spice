@@ -3,16 +3,16 @@
 
 * S1 differentiator and S2 real pole
 XS1 IN S1OUT VMID T0 T1 T2 T0B T1B T2B VBN VBP VDD VSS shaper_cr
-XW1 S1OUT VSS cparasitic c=20f                          ; estimated wire between stages
+XW1 S1OUT VSS cparasitic c=20f                          $ estimated wire between stages
 XS2 S1OUT S2OUT VMID T0 T1 T2 T0B T1B T2B VBN VBP VDD VSS shaper_pole
-XW2 S2OUT VSS cparasitic c=20f                          ; estimated wire between stages
+XW2 S2OUT VSS cparasitic c=20f                          $ estimated wire between stages
 
 * S3 biquad
 * Resistors give the synthesis pair of Q 0.543 at 1.445 MHz with a gain of 1.81 and C1 of 4 C2.
 * Capacitors are 0.94 of those values for the amplifiers' delay, and the impedances are halved for noise.
 XS3 S2OUT S3OUT VMID T0 T1 T2 T0B T1B T2B VBN VBP VDD VSS shaper_mfb
 + r1=16.39k r2=29.70k r3=25.515k c1=7.52p c2=1.88p wsw=4u
-XW3 S3OUT VSS cparasitic c=20f                          ; estimated wire between stages
+XW3 S3OUT VSS cparasitic c=20f                          $ estimated wire between stages
 
 * S4 biquad
 * Resistors give the pair of Q 0.736 at 1.665 MHz with a gain of 1.5 and C1 of 6.5 C2.

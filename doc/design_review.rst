@@ -118,3 +118,29 @@ Second reading
      - Wrong value flagged valid
      - level_down is an hv inverter followed by a kit inverter, so TRIG is active high from discriminator onset.
      - channel (write_delay_us, write must start within 0.17 us of the step).
+
+Cases that still fail
+---------------------
+
+The last whole sign-off run (schematic) shows three of these cases still open at a corner. Each stands on the
+pending list with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Id
+     - Bench case
+     - What the run shows
+   * - R4
+     - peaking (trim_code_range)
+     - The search picks code 0 at slow_cold. The range of 0.78 to 1.28 is about half a code short at the slow
+       end for the RC spread of 0.81 to 1.21 plus the amplifiers' delay. The peaking time is still met.
+   * - S1
+     - pileup (reads_close_small)
+     - At slow_cold two 500 e pulses 120 ns apart give one discriminator pulse, so the sequencer sees one
+       trigger and reads their sum. The counter is not at fault, and the fast path must release sooner.
+   * - S3
+     - trigger (trigger_floor)
+     - One seed at typ (250 e) and one at slow_cold (200 e) lie under the 270 e floor, while every seed fires
+       and releases (missed_triggers is 0).

@@ -54,3 +54,48 @@ With the sequencer in d_cosim the operating point failed and the transient abort
 co-simulation drives every output low, which was the Gap phase, so the hold node had no DC path at all. The track
 and write lines now leave the sequencer active low and are taken from the level shifters' complement outputs, so
 the stretcher tracks while the logic drives its outputs low, and the operating point converges in gmin stepping.
+
+Time step stalled where two sequencer outputs fell together
+-----------------------------------------------------------
+The whole-channel transient stopped with "timestep too small" at the end of the first read, where RD and VALID
+fall in the same instant. The output bridges had 100 ps edges. With 1 ns edges into the kit cells the run goes
+through, and the cells still give the level shifters their own real edges.
+
+Whole-channel runs took four times too long
+-------------------------------------------
+A 5 us stretch of the channel bench took 153 s, with 4400 of 15000 time points rejected. A kit buffer on the
+sequencer's clock input forced small steps at every one of the 40 clock edges per microsecond. The sequencer's
+inputs now reach the logic through the bridge alone, because no analog block sees them, and the same stretch
+takes 41 s.
+
+Stretcher read loop closed with positive feedback
+-------------------------------------------------
+The class B output follows the non-inverting sense of the hold-side input, so taking the read output from that
+node closed the read loop with the wrong sign. The read output now comes from a mirror of the pull-up node.
+
+Stretcher read loop had no gain at balance
+------------------------------------------
+A class B output with no standing current gives no gain near balance. In read, 0.6 uA is injected into the
+pull-up node and balanced by a matched quarter current at the read output, so read settles where write ended.
+
+Quarter-size copy gave 20 mV of error
+-------------------------------------
+A copy device was drawn with another length than the diode it copied, and the short-channel threshold shift broke
+the ratio. Every ratio in the stretcher is now made of identical unit devices with m.
+
+Hold jumped by 6 mV at the start of read
+----------------------------------------
+At the end of write the input has fallen below the hold, so the hold-side input device is off, and read draws its
+channel charge from the hold when it turns on. Shortening the input pair from 1 um to 0.5 um cut the jump to
+0.5 mV.
+
+Read loop rang and write loop had 44 degrees at 1 uA
+----------------------------------------------------
+With 1 pF at DRIVE the read loop rang, and 2 pF cured it. With a pull-up ratio of 4 the write loop was too fast
+for the pull-up node's pole at low current. A ratio of 3 gives 58 degrees at 1 uA and still slews full scale.
+
+Fast path inverted and its threshold rose with overdrive
+--------------------------------------------------------
+Adding the discriminator's preamplifier inverted the output, which crossing the hysteresis stage's inputs
+restored. A pulse just above threshold needs about 80 e of overdrive to flip the discriminator, so the threshold
+offset was lowered from 0.0105 to 0.0085 VDD. The staircase threshold is now 400 e at the typical corner.

@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from traces import TraceError, read_trace  # noqa: E402
+
 ELECTRON_CHARGE = 1.602176634e-19
 FEEDBACK_CAPACITANCE = 25e-15
 VOLTS_PER_ELECTRON = ELECTRON_CHARGE / FEEDBACK_CAPACITANCE
@@ -23,39 +26,11 @@ class MeasurementError(Exception):
 
 
 def read_waveforms(path, columns):
-    """Read a wrdata file written with wr_vecnames and wr_singlescale."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number row") from None
-            if len(fields) != len(header):
-                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: the first column must be time")
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
-    names = [name.lower() for name in header]
-    waves = {"time": data[:, 0]}
-    for column in columns:
-        matches = [i for i, name in enumerate(names) if name == column or name == f"v({column})"]
-        if not matches:
-            raise MeasurementError(f"{path}: no column {column}")
-        waves[column] = data[:, matches[0]]
-    return waves
+    """Read the named columns, and time, of a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        return read_trace(path, ["time", *columns])
+    except TraceError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def crossings(time, signal, level, rising=True):
