@@ -5,7 +5,7 @@ BUILD := build
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
-.PHONY: all rtl test signoff channel bench check clean
+.PHONY: all rtl test signoff channel plot bench check clean
 
 all: rtl
 
@@ -27,6 +27,11 @@ bench: rtl
 
 channel: rtl
 	signoff sim $(CONFIG) channel --corner typ
+
+# Needs matplotlib, which CI does not install
+plot: channel
+	$(PYTHON) scripts/plot_channel.py build/signoff/squill.sim.channel/spec/channel/typ/channel_waves.txt \
+	  doc/channel_typ.png --title "Channel bench, typ, schematic"
 
 clean:
 	rm -rf $(BUILD)

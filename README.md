@@ -51,9 +51,9 @@ worst seed. Rows that are missed or not built stand in signoff/pending with thei
 | trigger_release, 10 seeds (project) | 0 steps | 0 | 0 | met |
 | trim_code_range (project) | codes 1 to 6 | 3 | 0 (slow_cold) | missed |
 | bias_loop (project) | at most -1 dB | -2.24 | -2.24 | met |
-| fast_noise (project), estimate from .noise | at most 45 e rms | 11.4 | not yet in a whole run | met at typ in `signoff sim signoff/squill.toml fast --corner typ` |
+| fast_noise (project), estimate from .noise | at most 45 e rms | 11.4 | 13.5 (fast_hot) | met |
 
-The whole run took 15 minutes on 8 cores (110 CPU minutes). The power figure covers both supplies of the
+The whole run took 15 minutes on 8 cores (109 CPU minutes), in .ci/run on a clean clone. The power figure covers both supplies of the
 transistor circuits. The sequencer's own switching power is not in it, because the logic runs as RTL in d_cosim.
 Only the kit cells at its outputs are simulated as transistors.
 
@@ -72,6 +72,7 @@ Only the kit cells at its outputs are simulated as transistors.
 | `make channel` | Builds the sequencer for d_cosim and runs the whole channel at the typical corner. |
 | `make check` | The test command: measurement tests, `signoff run` on every configuration in signoff/, `signoff lock`, and the pending list. |
 | `make bench BENCH=held` | One bench at the typical corner. |
+| `make plot` | Runs the channel bench at typ and draws doc/channel_typ.png (needs matplotlib). |
 
 Sign-off needs the `signoff` tool on the PATH, with ngspice 45 (d_cosim and its Icarus shim), Icarus Verilog
 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
