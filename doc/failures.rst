@@ -99,3 +99,19 @@ Fast path inverted and its threshold rose with overdrive
 Adding the discriminator's preamplifier inverted the output, which crossing the hysteresis stage's inputs
 restored. A pulse just above threshold needs about 80 e of overdrive to flip the discriminator, so the threshold
 offset was lowered from 0.0105 to 0.0085 VDD. The staircase threshold is now 400 e at the typical corner.
+
+Stretcher held error spread of 3 to 4 mV over seeds
+---------------------------------------------------
+With 5 uA of read bias in the stretcher, the ratio errors of its small copy devices scaled with that current and
+the held error spread by 3 to 4 mV sigma over mismatch seeds. The read bias is now 0.6 uA, and the spread is
+about 0.4 mV sigma.
+
+One stretcher seed stopped with a time step too small
+-----------------------------------------------------
+A held run stopped on the RDB phase line while the phase lines had no wire load. With kit wire loads on every
+phase line, as the channel top has, and the pull-up ratio of 3, it has not recurred.
+
+Loop phase read a full turn off
+-------------------------------
+The fast shaper's integrator loop printed a phase margin of 415 degrees, because ngspice's unwrapped phase jumped
+by a turn near a doublet. The stability bench now folds each crossing's phase into one turn below zero.
