@@ -1,0 +1,275 @@
+"""Loop gain of every feedback loop, each broken by a probe in a copy of its block file made at run time."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop_gain import LoopError, largest_gain_db, worst_margin  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CIRCUIT = ROOT / "circuit"
+HIERARCHY = ["shaper_cr", "shaper_pole", "shaper_mfb", "slow_shaper", "fast_shaper"]
+BIAS_SEARCH_LIMIT = 100e6
+PROBE = "probe_gate"
+
+# Trim at code 3, the untrimmed channel
+TRIM = "vdd vdd 0 0 0 vdd"
+
+
+class BlockError(Exception):
+    pass
+
+
+def logical_lines(text):
+    """Lines of a SPICE file with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(path, name):
+    """The lines of one subcircuit, from .subckt to .ends."""
+    lines = logical_lines(Path(path).read_text())
+    start = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)]
+    if len(start) != 1:
+        raise BlockError(f"{path}: {len(start)} definitions of {name}")
+    for end in range(start[0] + 1, len(lines)):
+        if re.match(r"\.ends\b", lines[end], re.I):
+            return lines[start[0]:end + 1]
+    raise BlockError(f"{path}: {name} has no .ends")
+
+
+def split_comment(line):
+    code, _, comment = line.partition("$")
+    return code.split(), comment
+
+
+def rename(lines, name):
+    tokens, _ = split_comment(lines[0])
+    return [" ".join([".subckt", name] + tokens[2:])] + lines[1:-1] + [f".ends {name}"]
+
+
+def instance_index(lines, instance):
+    found = [i for i, line in enumerate(lines) if line.split() and line.split()[0].lower() == instance.lower()]
+    if len(found) != 1:
+        raise BlockError(f"{len(found)} instances named {instance}")
+    return found[0]
+
+
+def with_probe(lines, name, instance, pin):
+    """Copy of a subcircuit whose instance has pin number pin fed through a probe source."""
+    lines = rename(lines, name)
+    index = instance_index(lines, instance)
+    tokens, _ = split_comment(lines[index])
+    if pin + 1 >= len(tokens):
+        raise BlockError(f"{instance} has no pin {pin}")
+    driven = tokens[pin + 1]
+    tokens[pin + 1] = PROBE
+    lines[index] = " ".join(tokens)
+    lines.insert(index + 1, f"VPROBE {PROBE} {driven} dc 0 ac 1")
+    return lines
+
+
+def with_cell(lines, name, instance, cell):
+    """Copy of a subcircuit whose instance uses another cell."""
+    lines = rename(lines, name)
+    index = instance_index(lines, instance)
+    tokens, _ = split_comment(lines[index])
+    positions = [i for i, token in enumerate(tokens) if "=" not in token]
+    tokens[positions[-1]] = cell
+    lines[index] = " ".join(tokens)
+    return lines
+
+
+def generated_blocks():
+    """Probe copies of the blocks, and the node pair (return, injected) of each loop below its instance."""
+    shaper_cr = subcircuit(CIRCUIT / "shaper_cr.spice", "shaper_cr")
+    shaper_pole = subcircuit(CIRCUIT / "shaper_pole.spice", "shaper_pole")
+    shaper_mfb = subcircuit(CIRCUIT / "shaper_mfb.spice", "shaper_mfb")
+    slow = subcircuit(CIRCUIT / "slow_shaper.spice", "slow_shaper")
+    fast = subcircuit(CIRCUIT / "fast_shaper.spice", "fast_shaper")
+    bias = subcircuit(CIRCUIT / "bias.spice", "bias")
+
+    amplifier_input = {
+        "shaper_cr": (shaper_cr, "XAMP"),
+        "shaper_pole": (shaper_pole, "XAMP"),
+        "shaper_mfb": (shaper_mfb, "XAMP"),
+    }
+    blocks = []
+    for cell, (lines, instance) in amplifier_input.items():
+        blocks += with_probe(lines, f"{cell}_probe", instance, 1)
+    slow_loops = {}
+    for stage, cell in (("XS1", "shaper_cr"), ("XS2", "shaper_pole"), ("XS3", "shaper_mfb"), ("XS4", "shaper_mfb")):
+        name = f"slow_shaper_probe_{stage[1:].lower()}"
+        blocks += with_cell(slow, name, stage, f"{cell}_probe")
+        slow_loops[stage] = name
+    fast_loops = {}
+    for stage in ("XA1", "XA2"):
+        name = f"fast_shaper_probe_{stage[1:].lower()}"
+        blocks += with_probe(fast, name, stage, 1)
+        fast_loops[stage] = name
+    blocks += with_probe(bias, "bias_probe", "XM2", 1)
+    return blocks, slow_loops, fast_loops
+
+
+def front_end(prefix, slow_cell, fast_cell, bias_cell="bias"):
+    """Bias, both shapers and the discriminator on one bench input, as in the channel."""
+    return f"""
+X{prefix}_BIAS vdd 0 {prefix}_vbn {prefix}_vbp {prefix}_vmid {prefix}_vls {prefix}_vth {bias_cell}
+V{prefix}_PRE {prefix}_pre 0 1.0
+R{prefix}_SOURCE {prefix}_pre {prefix}_in 500 noisy=0
+X{prefix}_SLOW {prefix}_in {prefix}_shout {prefix}_vmid {prefix}_vls {TRIM} {prefix}_vbn {prefix}_vbp vdd 0 {slow_cell}
+X{prefix}_FAST {prefix}_in {prefix}_fout {prefix}_vmid {prefix}_vbn {prefix}_vbp vdd 0 {fast_cell}
+X{prefix}_DISC {prefix}_fout {prefix}_vth {prefix}_disc {prefix}_vbn {prefix}_vbp vdd 0 discriminator
+X{prefix}_WIN {prefix}_in 0 cparasitic c=40f
+X{prefix}_WSHOUT {prefix}_shout 0 cparasitic c=30f
+X{prefix}_WFOUT {prefix}_fout 0 cparasitic c=20f
+C{prefix}_LOAD {prefix}_shout 0 100f
+"""
+
+
+def stretcher_loop(prefix, hold_current):
+    """Write loop broken at SENSE, with a bench current drawn from the hold node."""
+    return f"""
+X{prefix}_BIAS vdd 0 {prefix}_vbn {prefix}_vbp {prefix}_vmid {prefix}_vls {prefix}_vth bias
+X{prefix}_ST level {prefix}_hold {prefix}_sense {prefix}_drive {prefix}_out 0 vdd 0 vdd 0 vdd {prefix}_vbn {prefix}_vbp vdd 0 stretcher
+X{prefix}_BUFFER {prefix}_drive {prefix}_out {prefix}_out {prefix}_vbn {prefix}_vbp vdd 0 output_buffer
+V{prefix}_PROBE {prefix}_hold {prefix}_sense dc 0 ac 1
+I{prefix}_LOAD {prefix}_hold 0 {hold_current}
+C{prefix}_OUT {prefix}_out 0 5p
+"""
+
+
+def deck(header, netlist, blocks, slow_loops, fast_loops):
+    loops = {}
+    parts = []
+    for stage, cell in slow_loops.items():
+        prefix = f"s{stage[2]}"
+        parts.append(front_end(prefix, cell, "fast_shaper"))
+        node = f"x{prefix}_slow.{stage.lower()}"
+        loops[f"slow_{stage[1:].lower()}"] = (f"v({node}.vg)", f"v({node}.{PROBE})", -1)
+    for stage, cell in fast_loops.items():
+        prefix = f"f{stage[2]}"
+        parts.append(front_end(prefix, "slow_shaper", cell))
+        inverting = "sum1" if stage == "XA1" else "sum2"
+        loops[f"fast_{stage[1:].lower()}"] = (f"v(x{prefix}_fast.{inverting})", f"v(x{prefix}_fast.{PROBE})", -1)
+    for current in ("1u", "10u", "18u"):
+        prefix = f"w{current[:-1]}"
+        parts.append(stretcher_loop(prefix, current))
+        loops[f"write_{current}"] = (f"v({prefix}_hold)", f"v({prefix}_sense)", -1)
+    parts.append("""
+XR_BIAS vdd 0 r_vbn r_vbp r_vmid r_vls r_vth bias
+XR_ST level level level r_drive r_fb 0 0 vdd vdd vdd 0 r_vbn r_vbp vdd 0 stretcher
+XR_BUFFER r_drive r_out r_out r_vbn r_vbp vdd 0 output_buffer
+VR_PROBE r_out r_fb dc 0 ac 1
+CR_OUT r_out 0 5p
+XB_BIAS vdd 0 b_vbn b_vbp b_vmid b_vls b_vth bias
+XB_BUFFER level b_fb b_out b_vbn b_vbp vdd 0 output_buffer
+VB_PROBE b_out b_fb dc 0 ac 1
+CB_OUT b_out 0 5p
+XK_BIAS vdd 0 k_vbn k_vbp k_vmid k_vls k_vth bias_probe
+""")
+    loops["read"] = ("v(r_out)", "v(r_fb)", -1)
+    loops["buffer"] = ("v(b_out)", "v(b_fb)", -1)
+    loops["bias"] = ("v(k_vbn)", f"v(xk_bias.{PROBE})", 1)
+
+    measures = []
+    names = []
+    for name, (returned, injected, sign) in loops.items():
+        measures.append(f"let {name}_re = real({sign}*{returned}/{injected})")
+        measures.append(f"let {name}_im = imag({sign}*{returned}/{injected})")
+        names += [f"{name}_re", f"{name}_im"]
+    text = "\n".join([
+        "* Squill loop gains, generated from the block files",
+        f".include {header}",
+        f".include {netlist}",
+        *[f".include {CIRCUIT / (cell + '.spice')}" for cell in HIERARCHY],
+        "",
+        *blocks,
+        "",
+        "VDD vdd 0 {vdd}",
+        "VLEVEL level 0 1.0",
+        *parts,
+        ".control",
+        "set num_threads=1",
+        "ac dec 50 1k 3g",
+        *measures,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata loops.txt " + " ".join(names),
+        ".endc",
+        ".end",
+        "",
+    ])
+    return text, list(loops)
+
+
+def read_loops(path, names):
+    """Frequency and complex loop gain of every loop from the wrdata file."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 4:
+        raise LoopError(f"{path}: too few lines")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise LoopError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise LoopError(f"{path}:{number}: not a number")
+    data = np.array(rows)
+    column = {name: index for index, name in enumerate(header)}
+    frequency = data[:, 0]
+    loops = {}
+    for name in names:
+        if f"{name}_re" not in column or f"{name}_im" not in column:
+            raise LoopError(f"{path}: no columns for loop {name}")
+        loops[name] = data[:, column[f"{name}_re"]] + 1j * data[:, column[f"{name}_im"]]
+    return frequency, loops
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    blocks, slow_loops, fast_loops = generated_blocks()
+    text, names = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], blocks, slow_loops, fast_loops)
+    (directory / "stability.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=directory, capture_output=True, text=True)
+    (directory / "stability.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit("ngspice failed on stability.sp, see stability.log")
+    frequency, loops = read_loops(directory / "loops.txt", names)
+
+    for name in names:
+        if name == "bias":
+            continue
+        try:
+            crossing, margin = worst_margin(frequency, loops[name])
+        except LoopError as error:
+            print(f"loop {name}: {error}")
+            print("phase_margin_deg = fail")
+            continue
+        print(f"loop {name}: unity gain at {crossing:.4g} Hz")
+        print(f"phase_margin_{name}_deg = {margin:.3f}")
+        print(f"phase_margin_deg = {margin:.3f}")
+
+    # The beta multiplier's positive feedback stays below unity, so it has no crossing to measure.
+    # The search stops at 100 MHz, above which the probed gate no longer looks high-impedance.
+    gain = largest_gain_db(frequency, loops["bias"], BIAS_SEARCH_LIMIT)
+    print(f"bias_loop_gain_db = {gain:.3f}")
+
+
+if __name__ == "__main__":
+    main()
