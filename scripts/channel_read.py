@@ -116,7 +116,8 @@ def read_groups(waves):
             if not np.any(in_valid):
                 raise MeasurementError(f"the read at {start:.4g} s has no samples")
             worst = float(np.max(np.abs(waves["out"][in_valid] - peak)))
-            reads.append({"start": float(start), "held": held, "peak": peak, "worst_valid_error": worst})
+            reads.append({"start": float(start), "end": float(finish[0]), "held": held, "peak": peak,
+                          "worst_valid_error": worst})
         writes = write_starts[(write_starts > begin) & (write_starts < end)]
         results.append({
             "steps": group,
@@ -160,6 +161,8 @@ def channel_figures(groups):
         raise MeasurementError(f"the channel bench has five pulses, {len(groups)} found")
     reads = single_reads(groups[:3], 3)
     slope, _ = least_squares([q for q, _ in reads], [r["held"] for q, r in reads])
+    long_read = single_reads(groups[3:4], 1)[0][1]
+    late_step = groups[4]["steps"][0][0]
     late = single_reads(groups[4:], 1)[0][1]
     delays = [group["write_delay"] for group in groups if not math.isnan(group["write_delay"])]
     if len(delays) != len(groups):
@@ -167,6 +170,8 @@ def channel_figures(groups):
     return {
         "gain_uv_per_e": slope * 1e6,
         "held_error_after_long_read_mv": abs(late["held"] - late["peak"]) * 1e3,
+        "long_read_us": (long_read["end"] - long_read["start"]) * 1e6,
+        "step_after_long_read_us": (late_step - long_read["end"]) * 1e6,
         "write_delay_us": max(delays) * 1e6,
     }
 

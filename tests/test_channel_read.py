@@ -32,7 +32,7 @@ class Record:
     def between(self, start, stop):
         return (self.time >= start) & (self.time < stop)
 
-    def pulse(self, when, electrons, peak=None, held=None, write_delay=0.12e-6, read=True):
+    def pulse(self, when, electrons, peak=None, held=None, write_delay=0.12e-6, read=True, read_time=1.0e-6):
         rise = (self.time >= when) & (self.time < when + 20e-9)
         self.step[rise] = self.level + electrons * cr.VOLTS_PER_ELECTRON * (self.time[rise] - when) / 20e-9
         self.level += electrons * cr.VOLTS_PER_ELECTRON
@@ -44,9 +44,9 @@ class Record:
         self.trig_out[self.between(when + 0.1e-6, when + 0.15e-6)] = VDDD
         if read:
             start = when + 0.85e-6
-            self.rd[self.between(start, start + 1.0e-6)] = VDDD
-            self.valid[self.between(start + 0.4e-6, start + 1.0e-6)] = VDDD
-            self.out[self.between(start, start + 1.0e-6)] = peak if held is None else held
+            self.rd[self.between(start, start + read_time)] = VDDD
+            self.valid[self.between(start + 0.4e-6, start + read_time)] = VDDD
+            self.out[self.between(start, start + read_time)] = peak if held is None else held
         return self
 
     def write(self, path, columns):
@@ -62,12 +62,12 @@ def groups_of(record, tmp_path):
     return cr.read_groups(cr.read_waveforms(record.write(tmp_path / "w.txt", cr.READ_COLUMNS), cr.READ_COLUMNS))
 
 
-def channel_record(slope=120e-6, late_error=0.0, delays=(0.12e-6,) * 5):
-    record = Record(22e-6)
+def channel_record(slope=120e-6, late_error=0.0, delays=(0.12e-6,) * 5, long_read=1.0e-6, late_step=18e-6):
+    record = Record(24e-6)
     for number, (when, electrons) in enumerate([(2e-6, 2000), (6e-6, 5000), (10e-6, 9000)]):
         record.pulse(when, electrons, peak=BASELINE + slope * electrons, write_delay=delays[number])
-    record.pulse(14e-6, 5000, write_delay=delays[3])
-    record.pulse(18e-6, 500, held=BASELINE + 120e-6 * 500 + late_error, write_delay=delays[4])
+    record.pulse(14e-6, 5000, write_delay=delays[3], read_time=long_read)
+    record.pulse(late_step, 500, held=BASELINE + 120e-6 * 500 + late_error, write_delay=delays[4])
     return record
 
 
@@ -85,6 +85,15 @@ def test_gain_doubled_slope(tmp_path):
 def test_error_after_long_read_either_sign(tmp_path, error):
     figures = cr.channel_figures(groups_of(channel_record(late_error=error), tmp_path))
     assert figures["held_error_after_long_read_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("long_read, late_step", [(3.2e-6, 18.4e-6), (1.6e-6, 17.0e-6)])
+def test_long_read_and_the_step_after_it(tmp_path, long_read, late_step):
+    figures = cr.channel_figures(groups_of(channel_record(long_read=long_read, late_step=late_step), tmp_path))
+    # The read starts 0.85 us after the step, which the record places on its half-way point less 10 ns.
+    assert figures["long_read_us"] == pytest.approx(long_read * 1e6, abs=0.005)
+    expected = late_step - (14e-6 + 0.85e-6 + long_read)
+    assert figures["step_after_long_read_us"] == pytest.approx(expected * 1e6 + 0.01, abs=0.005)
 
 
 @pytest.mark.parametrize("delays", [(0.10e-6, 0.16e-6, 0.10e-6, 0.10e-6, 0.10e-6),
