@@ -5,7 +5,7 @@ BUILD := build
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
-.PHONY: all rtl test signoff channel plot bench check clean
+.PHONY: all rtl test signoff channel plot bench check clean crossings
 
 all: rtl
 
@@ -32,6 +32,10 @@ channel: rtl
 plot: channel
 	$(PYTHON) scripts/plot_channel.py build/signoff/squill.sim.channel/spec/channel/typ/channel_waves.txt \
 	  doc/channel_typ.png --title "Channel bench, typ, schematic"
+
+# Shortest bench of each block at the crossings of the ranges, outside CI; rewrites doc/crossings.rst
+crossings: rtl
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf $(BUILD)
