@@ -17,8 +17,14 @@ HIERARCHY = ["shaper_cr", "shaper_pole", "shaper_mfb", "slow_shaper", "fast_shap
 BIAS_SEARCH_LIMIT = 100e6
 PROBE = "probe_gate"
 
-# Trim at code 3, the untrimmed channel
-TRIM = "vdd vdd 0 0 0 vdd"
+# Slow stages at the untrimmed code 3 and at both ends of the trim range, the rest at code 3
+SLOW_CODES = (3, 0, 7)
+
+
+def trim_pins(code):
+    """Rail nodes for T0 T1 T2 and T0B T1B T2B."""
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    return " ".join(["vdd" if bit else "0" for bit in bits] + ["0" if bit else "vdd" for bit in bits])
 
 
 class BlockError(Exception):
@@ -121,13 +127,13 @@ def generated_blocks():
     return blocks, slow_loops, fast_loops
 
 
-def front_end(prefix, slow_cell, fast_cell, bias_cell="bias"):
+def front_end(prefix, slow_cell, fast_cell, code=3):
     """Bias, both shapers and the discriminator on one bench input, as in the channel."""
     return f"""
-X{prefix}_BIAS vdd 0 {prefix}_vbn {prefix}_vbp {prefix}_vmid {prefix}_vls {prefix}_vth {bias_cell}
+X{prefix}_BIAS vdd 0 {prefix}_vbn {prefix}_vbp {prefix}_vmid {prefix}_vls {prefix}_vth bias
 V{prefix}_PRE {prefix}_pre 0 1.0
 R{prefix}_SOURCE {prefix}_pre {prefix}_in 500 noisy=0
-X{prefix}_SLOW {prefix}_in {prefix}_shout {prefix}_vmid {prefix}_vls {TRIM} {prefix}_vbn {prefix}_vbp vdd 0 {slow_cell}
+X{prefix}_SLOW {prefix}_in {prefix}_shout {prefix}_vmid {prefix}_vls {trim_pins(code)} {prefix}_vbn {prefix}_vbp vdd 0 {slow_cell}
 X{prefix}_FAST {prefix}_in {prefix}_fout {prefix}_vmid {prefix}_vbn {prefix}_vbp vdd 0 {fast_cell}
 X{prefix}_DISC {prefix}_fout {prefix}_vth {prefix}_disc {prefix}_vbn {prefix}_vbp vdd 0 discriminator
 X{prefix}_WIN {prefix}_in 0 cparasitic c=40f
@@ -149,19 +155,27 @@ C{prefix}_OUT {prefix}_out 0 5p
 """
 
 
-def deck(header, netlist, blocks, slow_loops, fast_loops):
-    loops = {}
-    parts = []
-    for stage, cell in slow_loops.items():
-        prefix = f"s{stage[2]}"
-        parts.append(front_end(prefix, cell, "fast_shaper"))
-        node = f"x{prefix}_slow.{stage.lower()}"
-        loops[f"slow_{stage[1:].lower()}"] = (f"v({node}.vg)", f"v({node}.{PROBE})", -1)
+def families(slow_loops, fast_loops):
+    """Circuit parts and loops of each deck; a deck holds a few loops, because one large deck costs more."""
+    result = []
+    for code in SLOW_CODES:
+        parts, loops = [], {}
+        for stage, cell in slow_loops.items():
+            prefix = f"s{stage[2]}"
+            parts.append(front_end(prefix, cell, "fast_shaper", code))
+            node = f"x{prefix}_slow.{stage.lower()}"
+            loops[f"slow_{stage[1:].lower()}_code{code}"] = (f"v({node}.vg)", f"v({node}.{PROBE})", -1)
+        result.append((f"slow_code{code}", parts, loops))
+
+    parts, loops = [], {}
     for stage, cell in fast_loops.items():
         prefix = f"f{stage[2]}"
         parts.append(front_end(prefix, "slow_shaper", cell))
         inverting = "sum1" if stage == "XA1" else "sum2"
         loops[f"fast_{stage[1:].lower()}"] = (f"v(x{prefix}_fast.{inverting})", f"v(x{prefix}_fast.{PROBE})", -1)
+    result.append(("fast", parts, loops))
+
+    parts, loops = [], {}
     for current in ("1u", "10u", "18u"):
         prefix = f"w{current[:-1]}"
         parts.append(stretcher_loop(prefix, current))
@@ -181,14 +195,18 @@ XK_BIAS vdd 0 k_vbn k_vbp k_vmid k_vls k_vth bias_probe
     loops["read"] = ("v(r_out)", "v(r_fb)", -1)
     loops["buffer"] = ("v(b_out)", "v(b_fb)", -1)
     loops["bias"] = ("v(k_vbn)", f"v(xk_bias.{PROBE})", 1)
+    result.append(("stretcher_bias", parts, loops))
+    return result
 
+
+def deck(header, netlist, blocks, parts, loops, wave):
     measures = []
     names = []
     for name, (returned, injected, sign) in loops.items():
         measures.append(f"let {name}_re = real({sign}*{returned}/{injected})")
         measures.append(f"let {name}_im = imag({sign}*{returned}/{injected})")
         names += [f"{name}_re", f"{name}_im"]
-    text = "\n".join([
+    return "\n".join([
         "* Squill loop gains, generated from the block files",
         f".include {header}",
         f".include {netlist}",
@@ -205,12 +223,11 @@ XK_BIAS vdd 0 k_vbn k_vbp k_vmid k_vls k_vth bias_probe
         *measures,
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loops.txt " + " ".join(names),
+        f"wrdata {wave} " + " ".join(names),
         ".endc",
         ".end",
         "",
     ])
-    return text, list(loops)
 
 
 def read_loops(path, names):
@@ -244,13 +261,20 @@ def read_loops(path, names):
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     blocks, slow_loops, fast_loops = generated_blocks()
-    text, names = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], blocks, slow_loops, fast_loops)
-    (directory / "stability.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=directory, capture_output=True, text=True)
-    (directory / "stability.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit("ngspice failed on stability.sp, see stability.log")
-    frequency, loops = read_loops(directory / "loops.txt", names)
+    names = []
+    loops = {}
+    for family, parts, family_loops in families(slow_loops, fast_loops):
+        wave = f"loops_{family}.txt"
+        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], blocks, parts, family_loops, wave)
+        (directory / f"stability_{family}.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", f"stability_{family}.sp"], cwd=directory, capture_output=True,
+                                text=True)
+        (directory / f"stability_{family}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            sys.exit(f"ngspice failed on stability_{family}.sp, see stability_{family}.log")
+        frequency, measured = read_loops(directory / wave, list(family_loops))
+        loops.update(measured)
+        names += list(family_loops)
 
     for name in names:
         if name == "bias":
