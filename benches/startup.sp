@@ -11,7 +11,7 @@ XWVBN vbn 0 cparasitic c=20f
 XWVBP vbp vdd cparasitic c=20f
 XLOADN load_n vbn 0 0 sg13_hv_nmos w=2u l=2u m=20
 VLOADN vdd load_n 0
-XLOADP load_p vbp vdd vdd sg13_hv_pmos w=4u l=2u m=130
+XLOADP load_p vbp vdd vdd sg13_hv_pmos w=4u l=2u m=140  $ every PMOS mirror unit of the channel, 138
 VLOADP load_p 0 0
 
 * Master current through a bench copy of the mirror

@@ -1,6 +1,6 @@
 * Multiple-feedback low-pass biquad stage
 .subckt shaper_mfb IN OUT REF T0 T1 T2 T0B T1B T2B VBN VBP VDD VSS
-+ r1=16.39k r2=29.70k r3=25.515k c1=7.52p c2=1.88p wsw=4u
++ r1=16.39k r2=29.70k r3=25.515k c1=7.52p c2=1.88p wsw=5u
 
 * Resistor lengths from the typical rppd of 256.9 Ohm per square and 70 Ohm of heads at w=1u
 XR1 IN X VSS rppd w=1u l={(r1 - 70) / 256.9 * 1e-6}      $ DC gain is r2/r1

@@ -4,7 +4,7 @@
 * Input resistor and amplifier
 * Impedances are a third of 115 kOhm and 1 pF, because the noise of RIN reaches the input divided only by the S1 gain.
 XRIN IN VG VSS rppd w=1u l=48.2u                                    $ 12.45 kOhm for a gain of 3.07, full scale reaches 0.72 V above VMID
-XAMP VMID VG OUT VBN VBP VDD VSS miller_amp
+XAMP VMID VG OUT VBN VBP VDD VSS miller_amp mout=16               $ full scale takes 60 uA into S3 and RF at slow_cold, twice that is sourced
 
 * Feedback network
 XRF OUT VG VSS rppd w=1u l=148.5u                                   $ 38.2 kOhm times 3 pF is the synthesis real-pole time constant

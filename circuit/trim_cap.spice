@@ -1,17 +1,19 @@
-* Trimmed cap_cmim bank, 0.78 to 1.28 of c over codes 0 to 7
+* Trimmed cap_cmim bank, 0.711 to 1.341 of c over codes 0 to 7
 .subckt trim_cap A B REF T0 T1 T2 T0B T1B T2B VDD VSS c=1p wsw=2u
 
 * Plate sides from the area and fringe terms of cap_cmim (1.5 fF/um2, 40 aF/um)
-.param side_base = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*0.78*c)) / 3e-15 * 1e-6}
-.param side_unit1 = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*0.0714*c)) / 3e-15 * 1e-6}
-.param side_unit2 = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*0.1428*c)) / 3e-15 * 1e-6}
-.param side_unit4 = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*0.2856*c)) / 3e-15 * 1e-6}
+.param side_base = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*0.711*c)) / 3e-15 * 1e-6}
+.param side_unit1 = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*0.09*c)) / 3e-15 * 1e-6}
+.param side_unit2 = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*0.18*c)) / 3e-15 * 1e-6}
+.param side_unit4 = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*0.36*c)) / 3e-15 * 1e-6}
 
 * Base capacitor
-XCB A B cap_cmim w={side_base} l={side_base}         $ 0.78 c, the value at code 0
+* The slow corner needs 0.80 of c and the fast corner 1.22 at 27 C, amplifier delay included. Steps of 0.09
+* put them at codes 1.0 and 5.7, and code 3 at 0.981 is the typical trim.
+XCB A B cap_cmim w={side_base} l={side_base}         $ 0.711 c, the value at code 0
 
 * Binary units
-XC0 A U0 cap_cmim w={side_unit1} l={side_unit1}      $ 0.0714 c, one code step
+XC0 A U0 cap_cmim w={side_unit1} l={side_unit1}      $ 0.09 c, one code step
 XC1 A U1 cap_cmim w={side_unit2} l={side_unit2}      $ two steps
 XC2 A U2 cap_cmim w={side_unit4} l={side_unit4}      $ four steps
 
