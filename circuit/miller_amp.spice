@@ -8,7 +8,7 @@ XM1 MIR INN TAIL TAIL sg13_hv_pmos w=160u l=1u ng=16 m={mtail/4}   $ moderate in
 XM2 FIRST INP TAIL TAIL sg13_hv_pmos w=160u l=1u ng=16 m={mtail/4} $ sixteen fingers keep the gate resistance out of the noise
 
 * Mirror load
-XM3 MIR MIR VSS VSS sg13_hv_nmos w=6u l=4u m={mtail/4}             $ W/L of 1.5 keeps its gm near a sixth of the pair's
+XM3 MIR MIR VSS VSS sg13_hv_nmos w=6u l=4u m={mtail/4}             $ W/L of 1.5 keeps its gm near a quarter of the pair's
 XM4 FIRST MIR VSS VSS sg13_hv_nmos w=6u l=4u m={mtail/4}           $ matched to XM3, 0.25 V from triode at fast_hot
 
 * Output stage

@@ -3,7 +3,7 @@
 
 * Input capacitor into the virtual ground
 XCIN IN VG VSS T0 T1 T2 T0B T1B T2B VDD VSS trim_cap c=9.4p wsw=6u  $ about 10 pF keeps the RD noise near 3 e, off units load IN
-XAMP QUIET VG OUT VBN VBP VDD VSS miller_amp cc=0.4p mtail=16     $ four times the first stage for a quarter of its noise power, cc scaled with it
+XAMP QUIET VG OUT VBN VBP VDD VSS miller_amp cc=0.4p mtail=16     $ four times the first stage for a third of its noise power, cc scaled with it
 
 * Quiet reference
 * The divider's VMID carries about 20 nV/rtHz, which S1 amplifies with the same noise gain of 11 as its own
