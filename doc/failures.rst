@@ -115,3 +115,34 @@ Loop phase read a full turn off
 -------------------------------
 The fast shaper's integrator loop printed a phase margin of 415 degrees, because ngspice's unwrapped phase jumped
 by a turn near a doublet. The stability bench now folds each crossing's phase into one turn below zero.
+
+Linearity of 2.78 %FS and gain of 114 uV/e at slow_cold
+--------------------------------------------------------
+At slow_cold the 9500 e pulse was compressed and the channel gain fell to 114.13 uV/e. The cause was S2, not S3.
+S2's class A pull-up was eight bias units, 59.5 uA at the 7.44 uA master current of slow_cold, while a
+full-scale pulse needs about 60 uA into S3's input resistor and S2's own feedback resistor. S2 ran out of pull-up
+current and S3's low swing followed from it. The miller_amp now has separate multipliers for its tail and its
+pull-up (mtail, mout), and S2 takes 16 pull-up units, about twice the worst full-scale load at every corner, so
+the margin is a ratio of currents and no longer depends on the master current. The linearity bench now reads
+0.054, 0.069 and 0.296 %FS at typ, slow_cold and fast_hot, and the channel bench 119.9, 119.7 and 119.8 uV/e
+(schematic, one run each, before the stretcher changes).
+
+Trim search picked code 0 at slow_cold
+--------------------------------------
+At 27 C the needed capacitance factor runs from 0.80 at the slow process and passive corner to 1.22 at the fast
+one, amplifier delays included. With steps of 0.0714 from 0.78 that spans codes 0.3 to 6.2, wider than the codes
+1 to 6 that leave a spare code at each end. The bank is now 0.711 plus 0.09 per code (0.711 to 1.341), which
+puts the corners at codes 1.0 and 5.7. The peaking bench picks codes 3, 1 and 6 at typ, slow_cold and fast_hot,
+with peaking times of 0.501, 0.496 and 0.518 us.
+
+Slow shaper noise of 7.4 e at fast_hot
+--------------------------------------
+The shaper alone gave 891 uV rms at SHOUT at fast_hot against a budget of 5 e. The device list of .noise named
+four large contributors: the reference divider's noise on VMID, amplified by S1's noise gain of 11 (404 uV); RD
+(361 uV); the S1 input pair, whose single 160 um fingers added gate-resistance noise and which sat in moderate
+rather than weak inversion (446 uV); and the S1 mirror (284 uV). S1's reference now comes through a 2 MOhm and
+20 pF low-pass (8 kHz), its pair has 16 fingers and twice the tail current, and its mirror has a W/L of 1.5. The
+noise bench now reads 5.01, 4.22 and 5.72 e at typ, slow_cold and fast_hot. Three other attempts were tried and
+dropped. A larger Miller capacitor in S4 saved 0.05 e but cost 3% of gain and 7% of peaking delay. RC filters on
+VMID and VLS for S2 to S4 added as much resistor noise as they removed. A 3/4 um mirror with S1 at twice the tail
+current pushed the mirror to the edge of triode and raised the bias noise to 974 uV.
