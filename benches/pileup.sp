@@ -31,7 +31,7 @@ VREQ read_req 0 0
 XDUT in out trig trk_n wr_n rd trim0 trim1 trim2 vdd vddd 0 channel
 
 .control
-save v(step) v(xdut.shout) v(out) v(trk_n) v(rd) v(valid) v(trig_out) v(vddd)
+save v(step) v(xdut.shout) v(out) v(trk_n) v(rd) v(valid) v(trig_out) v(pileup) v(vddd)
 tran 2n 27u 0 10n
 set wr_vecnames
 set wr_singlescale
@@ -42,7 +42,8 @@ let trk_n = v(trk_n)
 let rd = v(rd)
 let valid = v(valid)
 let trig_out = v(trig_out)
+let pileup = v(pileup)
 let vddd = v(vddd)
-wrdata pileup_waves.txt step shout out trk_n rd valid trig_out vddd
+wrdata pileup_waves.txt step shout out trk_n rd valid trig_out pileup vddd
 .endc
 .end

@@ -33,6 +33,12 @@ VSTEP step 0 pwl(0 0
 VREQ read_req 0 0
 
 XBIAS vdd 0 vbn vbp vmid vls vth bias
+
+* Slow shaper input bank at code 3, as in the channel
+* Its far side sits on the S1 virtual ground, which the bench holds at the VMID level.
+XCIN in slow_vg 0 vdd vdd 0 0 0 vdd vdd 0 trim_cap c=9.4p wsw=6u
+VSLOW_VG slow_vg 0 {0.364*vdd}
+XW_IN in 0 cparasitic c=40f
 XFAST in fout vmid vbn vbp vdd 0 fast_shaper
 XDISC fout vth disc vbn vbp vdd 0 discriminator
 XDOWN disc trig vddd vdd 0 level_down

@@ -17,6 +17,7 @@ SAMPLE_DELAY = 0.8e-6
 GROUP_GAP = 1.0e-6
 
 READ_COLUMNS = ("step", "shout", "out", "trk_n", "rd", "valid", "trig_out", "vddd")
+PILEUP_COLUMNS = READ_COLUMNS + ("pileup",)
 TRIGGER_COLUMNS = ("step", "trig_out", "vddd")
 POWER_COLUMNS = ("vdd", "supply_current", "vddd", "logic_current")
 
@@ -95,6 +96,8 @@ def read_groups(waves):
     write_starts = crossings(time, waves["trk_n"], level, rising=True)
     valid_starts = crossings(time, waves["valid"], level, rising=True)
     valid_ends = crossings(time, waves["valid"], level, rising=False)
+    trigger_edges = crossings(time, waves["trig_out"], level, rising=True)
+    pileup_edges = crossings(time, waves["pileup"], level, rising=True) if "pileup" in waves else None
 
     results = []
     for number, group in enumerate(groups):
@@ -122,6 +125,9 @@ def read_groups(waves):
             "steps": group,
             "reads": reads,
             "write_delay": float(writes[0] - begin) if len(writes) else math.nan,
+            "triggers": int(np.sum((trigger_edges > begin) & (trigger_edges < end))),
+            "pileups": None if pileup_edges is None
+            else int(np.sum((pileup_edges > begin) & (pileup_edges < end))),
         })
     return results
 
@@ -183,8 +189,26 @@ def linearity_figures(groups):
     }
 
 
+def pair_seen(group):
+    """A close pair counts only when the sequencer saw both pulses: a PILEUP pulse or two TRIG_OUT edges."""
+    if group["pileups"] is None:
+        raise MeasurementError("the record has no PILEUP trace")
+    return group["pileups"] >= 1 or group["triggers"] >= 2
+
+
+def close_reads(pairs):
+    """Reads after close pairs, or None when a pair went unseen, so that no read proves nothing."""
+    if not all(pair_seen(pair) for pair in pairs):
+        return None
+    return sum(len(pair["reads"]) for pair in pairs)
+
+
 def pileup_figures(groups):
-    """Close 5000 e pair, far 5000 e pair, close 10000 e pair, then close pairs of small pulses."""
+    """Close 5000 e pair, far 5000 e pair, close 10000 e pair, then close pairs of small pulses.
+
+    A close-pair figure is None (printed as failed) when one of its pairs gave neither a PILEUP
+    pulse nor two TRIG_OUT edges.
+    """
     if len(groups) < 5:
         raise MeasurementError(f"the pileup bench has at least five groups, {len(groups)} found")
     close, far_first, far_second, full_scale = groups[:4]
@@ -195,10 +219,10 @@ def pileup_figures(groups):
     if any(len(group["steps"]) != 2 for group in small):
         raise MeasurementError("a small pair was not found as a pair")
     return {
-        "reads_close": len(close["reads"]),
+        "reads_close": close_reads([close]),
         "held_error_far_mv": max(abs(r["held"] - r["peak"]) for _, r in far) * 1e3,
-        "reads_close_full_scale": len(full_scale["reads"]),
-        "reads_close_small": sum(len(group["reads"]) for group in small),
+        "reads_close_full_scale": close_reads([full_scale]),
+        "reads_close_small": close_reads(small),
     }
 
 
@@ -235,7 +259,7 @@ def power_figures(waves):
 BENCHES = {
     "channel": (READ_COLUMNS, lambda waves: channel_figures(read_groups(waves))),
     "linearity": (READ_COLUMNS, lambda waves: linearity_figures(read_groups(waves))),
-    "pileup": (READ_COLUMNS, lambda waves: pileup_figures(read_groups(waves))),
+    "pileup": (PILEUP_COLUMNS, lambda waves: pileup_figures(read_groups(waves))),
     "trigger": (TRIGGER_COLUMNS, trigger_figures),
     "power": (POWER_COLUMNS, power_figures),
 }
@@ -255,7 +279,11 @@ def main(argv):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if value is None:
+            print(f"error: {name} has a pair that the sequencer never saw", file=sys.stderr)
+            print(f"{name} = failed")
+        else:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

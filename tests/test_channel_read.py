@@ -26,13 +26,15 @@ class Record:
         self.rd = np.zeros(n)
         self.valid = np.zeros(n)
         self.trig_out = np.zeros(n)
+        self.pileup = np.zeros(n)
         self.vddd = np.full(n, VDDD)
         self.level = 0.0
 
     def between(self, start, stop):
         return (self.time >= start) & (self.time < stop)
 
-    def pulse(self, when, electrons, peak=None, held=None, write_delay=0.12e-6, read=True):
+    def pulse(self, when, electrons, peak=None, held=None, write_delay=0.12e-6, read=True, trigger=True,
+              discard=False):
         rise = (self.time >= when) & (self.time < when + 20e-9)
         self.step[rise] = self.level + electrons * cr.VOLTS_PER_ELECTRON * (self.time[rise] - when) / 20e-9
         self.level += electrons * cr.VOLTS_PER_ELECTRON
@@ -41,7 +43,10 @@ class Record:
         bump = np.exp(-0.5 * ((self.time - when - 0.5e-6) / 0.15e-6) ** 2)
         self.shout = np.maximum(self.shout, BASELINE + (peak - BASELINE) * bump)
         self.trk_n[self.between(when + write_delay, when + 2.2e-6)] = VDDD
-        self.trig_out[self.between(when + 0.1e-6, when + 0.15e-6)] = VDDD
+        if trigger:
+            self.trig_out[self.between(when + 0.1e-6, when + 0.15e-6)] = VDDD
+        if discard:
+            self.pileup[self.between(when + 0.1e-6, when + 0.15e-6)] = VDDD
         if read:
             start = when + 0.85e-6
             self.rd[self.between(start, start + 1.0e-6)] = VDDD
@@ -58,8 +63,12 @@ class Record:
         return str(path)
 
 
-def groups_of(record, tmp_path):
-    return cr.read_groups(cr.read_waveforms(record.write(tmp_path / "w.txt", cr.READ_COLUMNS), cr.READ_COLUMNS))
+def groups_of(record, tmp_path, columns=cr.READ_COLUMNS):
+    return cr.read_groups(cr.read_waveforms(record.write(tmp_path / "w.txt", columns), columns))
+
+
+def pileup_groups(record, tmp_path):
+    return groups_of(record, tmp_path, cr.PILEUP_COLUMNS)
 
 
 def channel_record(slope=120e-6, late_error=0.0, delays=(0.12e-6,) * 5):
@@ -124,20 +133,21 @@ def test_linearity_sign_of_bow(tmp_path):
     assert cr.linearity_figures(groups_of(record, tmp_path))["linearity_pct"] == pytest.approx(1 / 3, rel=1e-3)
 
 
-def pileup_record(far_errors=(0.0, 0.0), close_read=False):
+def pileup_record(far_errors=(0.0, 0.0), close_read=False, small_trigger=True):
     record = Record(24e-6)
-    record.pulse(1e-6, 5000, read=close_read).pulse(1.3e-6, 5000, read=False)
+    record.pulse(1e-6, 5000, read=close_read).pulse(1.3e-6, 5000, read=False, discard=True)
     record.pulse(5e-6, 5000, held=BASELINE + 0.6 + far_errors[0])
     record.pulse(7.5e-6, 5000, held=BASELINE + 0.6 + far_errors[1])
-    record.pulse(11e-6, 10000, read=False).pulse(11.3e-6, 10000, read=False)
+    record.pulse(11e-6, 10000, read=False).pulse(11.3e-6, 10000, read=False, discard=True)
     record.pulse(15e-6, 500, read=False).pulse(15.12e-6, 500, read=False)
-    record.pulse(19e-6, 500, read=False).pulse(19.6e-6, 500, read=False)
+    record.pulse(19e-6, 500, read=False, trigger=small_trigger).pulse(19.6e-6, 500, read=False,
+                                                                    trigger=small_trigger)
     return record
 
 
 @pytest.mark.parametrize("errors", [(2e-3, -5e-3), (-5e-3, 2e-3)])
 def test_pileup_far_worst_in_both_orders(tmp_path, errors):
-    figures = cr.pileup_figures(groups_of(pileup_record(far_errors=errors), tmp_path))
+    figures = cr.pileup_figures(pileup_groups(pileup_record(far_errors=errors), tmp_path))
     assert figures["held_error_far_mv"] == pytest.approx(5.0, abs=0.01)
     assert figures["reads_close"] == 0
     assert figures["reads_close_full_scale"] == 0
@@ -145,8 +155,38 @@ def test_pileup_far_worst_in_both_orders(tmp_path, errors):
 
 
 def test_pileup_counts_a_close_read(tmp_path):
-    figures = cr.pileup_figures(groups_of(pileup_record(close_read=True), tmp_path))
+    figures = cr.pileup_figures(pileup_groups(pileup_record(close_read=True), tmp_path))
     assert figures["reads_close"] == 1
+
+
+def test_pileup_pair_that_never_triggers_fails(tmp_path):
+    figures = cr.pileup_figures(pileup_groups(pileup_record(small_trigger=False), tmp_path))
+    assert figures["reads_close_small"] is None
+    assert figures["reads_close"] == 0
+
+
+def test_pileup_pair_seen_by_one_trigger_alone_fails(tmp_path):
+    record = pileup_record()
+    # The 10000 e pair keeps its first TRIG_OUT edge but loses the second one and its PILEUP pulse.
+    record.pileup[record.between(11e-6, 12e-6)] = 0.0
+    record.trig_out[record.between(11.3e-6, 12e-6)] = 0.0
+    figures = cr.pileup_figures(pileup_groups(record, tmp_path))
+    assert figures["reads_close_full_scale"] is None
+    assert figures["reads_close_small"] == 0
+
+
+def test_pileup_without_pileup_trace_fails(tmp_path):
+    with pytest.raises(cr.MeasurementError):
+        cr.pileup_figures(groups_of(pileup_record(), tmp_path))
+
+
+def test_command_line_prints_failed_for_unseen_pair(tmp_path):
+    path = pileup_record(small_trigger=False).write(tmp_path / "p.txt", cr.PILEUP_COLUMNS)
+    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "channel_read.py")
+    result = subprocess.run([sys.executable, script, "pileup", path], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "reads_close_small = failed" in result.stdout
+    assert "reads_close = 0" in result.stdout
 
 
 def staircase(first_firing, latch_after=None):
