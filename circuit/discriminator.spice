@@ -2,24 +2,24 @@
 .subckt discriminator INP INN OUT VBN VBP VDD VSS
 
 * Preamplifier
-XM0 TAIL VBP VDD VDD sg13_hv_pmos w=4u l=2u m=2    $ two PMOS mirror units, 20 uA tail
-XM1 PRELEFT INP TAIL TAIL sg13_hv_pmos w=20u l=1u  $ 20 um2 keeps the offset near 1 mV per device
-XM2 PRERIGHT INN TAIL TAIL sg13_hv_pmos w=20u l=1u $ matched to XM1
-XM3 PRELEFT PRELEFT VSS VSS sg13_hv_nmos w=1u l=2u   $ weak diode load for a gain of about 4
-XM4 PRERIGHT PRERIGHT VSS VSS sg13_hv_nmos w=1u l=2u $ matched to XM3
+XM0 TAIL VBP VDD VDD sg13_hv_pmos w=4u l=2u m=4    $ four PMOS mirror units, 40 uA tail for speed
+XM1 PRELEFT INP TAIL TAIL sg13_hv_pmos w=40u l=1u  $ 40 um2 keeps the offset near 0.7 mV per device
+XM2 PRERIGHT INN TAIL TAIL sg13_hv_pmos w=40u l=1u $ matched to XM1
+XM3 PRELEFT PRELEFT VSS VSS sg13_hv_nmos w=3u l=6u   $ weak diode load for a gain of about 4, 18 um2 for matching
+XM4 PRERIGHT PRERIGHT VSS VSS sg13_hv_nmos w=3u l=6u $ matched to XM3
 
 * Hysteresis stage
-XM5 TAIL2 VBP VDD VDD sg13_hv_pmos w=4u l=2u m=2   $ two PMOS mirror units, 20 uA tail
+XM5 TAIL2 VBP VDD VDD sg13_hv_pmos w=4u l=2u m=4   $ four PMOS mirror units, 40 uA tail
 XM6 LEFT PRERIGHT TAIL2 TAIL2 sg13_hv_pmos w=10u l=1u  $ crossed inputs restore the polarity, its offset counts a quarter
 XM7 RIGHT PRELEFT TAIL2 TAIL2 sg13_hv_pmos w=10u l=1u  $ matched to XM6
-XM8 LEFT LEFT VSS VSS sg13_hv_nmos w=2u l=2u       $ diode load
-XM9 RIGHT RIGHT VSS VSS sg13_hv_nmos w=2u l=2u     $ matched to XM8
-XM10 LEFT RIGHT VSS VSS sg13_hv_nmos w=2.1u l=2u   $ 5% above XM8, the positive feedback sets about 3 mV of hysteresis
-XM11 RIGHT LEFT VSS VSS sg13_hv_nmos w=2.1u l=2u   $ matched to XM10
+XM8 LEFT LEFT VSS VSS sg13_hv_nmos w=4u l=2u       $ diode load
+XM9 RIGHT RIGHT VSS VSS sg13_hv_nmos w=4u l=2u     $ matched to XM8
+XM10 LEFT RIGHT VSS VSS sg13_hv_nmos w=4.2u l=2u   $ 5% above XM8, the positive feedback sets about 4 mV of hysteresis
+XM11 RIGHT LEFT VSS VSS sg13_hv_nmos w=4.2u l=2u   $ matched to XM10
 
 * Differential to single-ended stage
-XM12 UPPER RIGHT VSS VSS sg13_hv_nmos w=2u l=2u    $ copies the right-hand current
-XM13 DECIDE LEFT VSS VSS sg13_hv_nmos w=2u l=2u    $ copies the left-hand current
+XM12 UPPER RIGHT VSS VSS sg13_hv_nmos w=4u l=2u    $ copies the right-hand current
+XM13 DECIDE LEFT VSS VSS sg13_hv_nmos w=4u l=2u    $ copies the left-hand current
 XM14 UPPER UPPER VDD VDD sg13_hv_pmos w=4u l=1u     $ diode of the output mirror
 XM15 DECIDE UPPER VDD VDD sg13_hv_pmos w=4u l=1u    $ matched to XM14
 
