@@ -38,7 +38,7 @@ XCSLOW in 0 cap_cmim w=81.6u l=81.6u
 * Fast path
 XSHAPER in fout vmid vbn vbp vdd_shaper 0 fast_shaper
 XWFOUT fout 0 cparasitic c=20f
-XDISC fout vth disc vbn vbp vdd_disc 0 discriminator
+XDISC fout vth vmid disc vbn vbp vdd_disc 0 discriminator
 XWDISC disc 0 cparasitic c=20f
 XLEVEL disc trig vddd vdd_level 0 level_down
 XWTRIG trig 0 cparasitic c=20f

@@ -40,7 +40,7 @@ XCIN in slow_vg 0 vdd vdd 0 0 0 vdd vdd 0 trim_cap c=9.4p wsw=6u
 VSLOW_VG slow_vg 0 {0.364*vdd}
 XW_IN in 0 cparasitic c=40f
 XFAST in fout vmid vbn vbp vdd 0 fast_shaper
-XDISC fout vth disc vbn vbp vdd 0 discriminator
+XDISC fout vth vmid disc vbn vbp vdd 0 discriminator
 XDOWN disc trig vddd vdd 0 level_down
 XW_FOUT fout 0 cparasitic c=20f
 XW_TRIG trig 0 cparasitic c=20f

@@ -22,7 +22,7 @@ XUP_RD RD RD_H RD_HB VDDD VDD VSS level_up
 
 * trigger path
 XFAST IN FOUT VMID VBN VBP VDD VSS fast_shaper
-XDISC FOUT VTH DISC VBN VBP VDD VSS discriminator
+XDISC FOUT VTH VMID DISC VBN VBP VDD VSS discriminator
 XDOWN DISC TRIG VDDD VDD VSS level_down
 
 * wire loads

@@ -1,4 +1,4 @@
-* CR-RC2 fast trigger shaper, two inverting stages around VMID, AC-coupled to FOUT
+* CR-RC2 fast trigger shaper, two inverting stages around VMID
 .subckt fast_shaper IN FOUT VMID VBN VBP VDD VSS
 
 * Input pole and coupling
@@ -11,15 +11,9 @@ XCF1 STAGE1 SUM1 cap_cmim w=9.6u l=9.6u           $ 139 fF, CFIN/CF1 = 28.8 carr
 XA1 VMID SUM1 STAGE1 VBN VBP VDD VSS fast_amp
 
 * Integrator stage
-XRIN2 STAGE1 SUM2 VSS rppd w=1u l=21.6u          $ 5.8 kOhm, RF2/2.6 for a gain of 2.6, free of offset since FOUT is AC-coupled
-XRF2 STAGE2 SUM2 VSS rppd w=1u l=56.2u           $ 15 kOhm with CF2 sets the 15 ns pole
-XCF2 STAGE2 SUM2 cap_cmim w=25.8u l=25.8u         $ 1 pF
+XRIN2 STAGE1 SUM2 VSS rppd w=1u l=21.6u          $ 5.8 kOhm, RF2/2.6 for a gain of 2.6, whose offset the discriminator's coupling removes
+XRF2 FOUT SUM2 VSS rppd w=1u l=56.2u           $ 15 kOhm with CF2 sets the 15 ns pole
+XCF2 FOUT SUM2 cap_cmim w=25.8u l=25.8u         $ 1 pF
 XCG2 SUM2 VSS cap_cmim w=36.5u l=36.5u            $ 2 pF lowers the loop's feedback factor at high frequency for phase margin
-XA2 VMID SUM2 STAGE2 VBN VBP VDD VSS fast_amp
-
-* Output coupling
-* Both stages pass their offsets to STAGE2 (three times the second, twice the first), so FOUT is
-* AC-coupled and returned to VMID, and the threshold is measured from VMID itself.
-XCC STAGE2 FOUT cap_cmim w=81.6u l=81.6u          $ 10 pF, 1% loss into the discriminator's gate and wire
-XRB FOUT VMID VSS rppd w=0.5u l=3846u            $ 2 MOhm, 20 us leaves a 3 mV tail after a full-scale pulse
+XA2 VMID SUM2 FOUT VBN VBP VDD VSS fast_amp
 .ends fast_shaper
