@@ -11,7 +11,7 @@ XCF1 STAGE1 SUM1 cap_cmim w=9.6u l=9.6u           $ 139 fF, CFIN/CF1 = 28.8 carr
 XA1 VMID SUM1 STAGE1 VBN VBP VDD VSS fast_amp
 
 * Integrator stage
-XRIN2 STAGE1 SUM2 VSS rppd w=1u l=21.6u          $ 5.8 kOhm, RF2/2.6 for a gain of 2.6, whose offset the discriminator's coupling removes
+XRIN2 STAGE1 SUM2 VSS rppd w=1u l=20.4u          $ 5.45 kOhm, RF2/2.75 for a gain of 2.75, whose offset the discriminator's coupling removes
 XRF2 FOUT SUM2 VSS rppd w=1u l=56.2u           $ 15 kOhm with CF2 sets the 15 ns pole
 XCF2 FOUT SUM2 cap_cmim w=25.8u l=25.8u         $ 1 pF
 XCG2 SUM2 VSS cap_cmim w=36.5u l=36.5u            $ 2 pF lowers the loop's feedback factor at high frequency for phase margin
