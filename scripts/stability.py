@@ -135,7 +135,7 @@ V{prefix}_PRE {prefix}_pre 0 1.0
 R{prefix}_SOURCE {prefix}_pre {prefix}_in 500 noisy=0
 X{prefix}_SLOW {prefix}_in {prefix}_shout {prefix}_vmid {prefix}_vls {trim_pins(code)} {prefix}_vbn {prefix}_vbp vdd 0 {slow_cell}
 X{prefix}_FAST {prefix}_in {prefix}_fout {prefix}_vmid {prefix}_vbn {prefix}_vbp vdd 0 {fast_cell}
-X{prefix}_DISC {prefix}_fout {prefix}_vth {prefix}_disc {prefix}_vbn {prefix}_vbp vdd 0 discriminator
+X{prefix}_DISC {prefix}_fout {prefix}_vth {prefix}_vmid {prefix}_disc {prefix}_vbn {prefix}_vbp vdd 0 discriminator
 X{prefix}_WIN {prefix}_in 0 cparasitic c=40f
 X{prefix}_WSHOUT {prefix}_shout 0 cparasitic c=30f
 X{prefix}_WFOUT {prefix}_fout 0 cparasitic c=20f
