@@ -146,3 +146,36 @@ noise bench now reads 5.01, 4.22 and 5.72 e at typ, slow_cold and fast_hot. Thre
 dropped. A larger Miller capacitor in S4 saved 0.05 e but cost 3% of gain and 7% of peaking delay. RC filters on
 VMID and VLS for S2 to S4 added as much resistor noise as they removed. A 3/4 um mirror with S1 at twice the tail
 current pushed the mirror to the edge of triode and raised the bias noise to 974 uV.
+
+Trigger threshold spread of 200 to 550 e over seeds
+---------------------------------------------------
+The trigger bench gave thresholds of 200 to 550 e over ten seeds at each corner, against a window of 270 to
+500 e. The fast stages' offsets reached FOUT with DC gains of 3 and 2 (FOUT less VMID is 3 Vos2 less 2 Vos1), which
+gave 8.4 mV sigma at FOUT over 30 seeds in scratch operating-point runs, and the discriminator added 2.3 mV sigma.
+Against 88 mV per 1000 e that is 100 e sigma. Four times the area of the fast amplifiers' pair and mirror would
+only have halved it. The discriminator's input is now AC-coupled (2 x 5 pF) and returned to VMID through 2 MOhm,
+so the fast stages' offsets no longer reach it, and its pair is 40/1 um with 3/6 um loads for 1.2 mV sigma. The
+trigger bench now gives 350 to 400 e at typ, 300 to 350 e at slow_cold and 400 to 500 e at fast_hot over ten
+seeds each.
+
+Undershoot of the first coupling built up over a pulse train
+------------------------------------------------------------
+With a plain 20 us coupling, each pulse left an undershoot of about 0.34 mV per 1000 e at FOUT, and in the
+pile-up bench the first 500 e pair sat 9 to 10 mV low after the 40000 e before it, which would have hidden it at
+typ and fast_hot. The restoring resistor is now cut while the discriminator's output is high, so the part of a
+pulse above threshold leaves no undershoot. An RC timer of about 2 us closes the path again if the output stays
+high, so the input cannot stay stuck after power-up. A 500 e pulse 3 us after four 10000 e pulses fires at typ and
+fast_hot in a scratch run.
+
+Two 500 e pulses 120 ns apart gave one trigger at slow_cold
+-----------------------------------------------------------
+Between the two pulses FOUT stayed below the release level for only about 15 ns, while the discriminator needed
+about 30 ns to respond. The fast shaper's time constants are now 15 ns instead of 20 ns, and both discriminator
+stages run at twice the current. The pileup bench gives 0 reads for every small pair at every corner, and every
+pair shows a PILEUP pulse or two TRIG_OUT edges.
+
+Threshold rose after the shorter shaping
+----------------------------------------
+With 15 ns shaping the fast gain fell to 80 mV per 1000 e and the thresholds rose to 425, 475 and 525 e at typ,
+slow_cold and fast_hot. The gain of the second fast stage went from 2 to 2.6 and then to 2.75, which gives 112 mV
+per 1000 e and centres the threshold between the corners.
