@@ -48,23 +48,23 @@ module sequencer #(
   end
 
   // Two-stage synchroniser
-  // The first stage samples on the falling clock edge, which leaves it half a period (25 ns) to
-  // resolve and starts the write half a period sooner after a trigger.
+  // The stages sample on opposite clock edges, so each has half a period (25 ns) to resolve and
+  // the state register takes the trigger at the rising edge right after the second stage.
   logic [1:0] sync_first, sync_second, seen;
 
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) sync_first <= 2'b00;
     else sync_first <= edge_count;
   end
 
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) sync_second <= 2'b00;
+    else sync_second <= sync_first;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sync_second <= 2'b00;
-      seen        <= 2'b00;
-    end else begin
-      sync_second <= sync_first;
-      seen        <= sync_second;
-    end
+    if (!rst_n) seen <= 2'b00;
+    else seen <= sync_second;
   end
 
   logic triggered;
