@@ -179,3 +179,12 @@ Threshold rose after the shorter shaping
 With 15 ns shaping the fast gain fell to 80 mV per 1000 e and the thresholds rose to 425, 475 and 525 e at typ,
 slow_cold and fast_hot. The gain of the second fast stage went from 2 to 2.6 and then to 2.75, which gives 112 mV
 per 1000 e and centres the threshold between the corners.
+
+Write started 0.173 us after a small pulse at the worst clock phase
+-------------------------------------------------------------------
+Once the small pulse of the channel bench was moved to just after re-arm, it fell at a clock phase that the other
+pulses had not covered, and its write started 0.173 us after the step against the 0.17 us of the write_delay row.
+The synchroniser's first stage sampled on the falling edge and its second on the rising edge, and the phase
+outputs are registered from the next state, so a trigger that just missed a falling edge waited 2.5 periods. The
+stages now sample on the rising and then the falling edge, each still with half a period to resolve, and the
+state register takes the trigger at the next rising edge. The channel bench gives 0.124 us at typ.
