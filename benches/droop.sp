@@ -1,4 +1,8 @@
 Squill stretcher droop, 10 and 95 percent pulses each read for 11 us
+* The stretcher's own configuration lists the core alone, so the blocks around it come from here.
+.include $ROOT/circuit/bias.spice
+.include $ROOT/circuit/level_up.spice
+.include $ROOT/circuit/output_buffer.spice
 
 .param fullscale=1.2 baseline=0.4 tau=0.125u period=13u start=0.2u
 .param write_delay=0.1u write_time=0.65u gap_time=50n read_time=11.2u
@@ -28,13 +32,7 @@ XLTRK trk_buffered trk trkb vddd vdd 0 level_up
 XLWR wr_buffered wr wrb vddd vdd 0 level_up
 XLRD rd_buffered rd rdb vddd vdd 0 level_up
 
-* wire loads of the phase lines and the stretcher links
-XWTRK trk 0 cparasitic c=20f
-XWTRKB trkb 0 cparasitic c=20f
-XWWR wr 0 cparasitic c=20f
-XWWRB wrb 0 cparasitic c=20f
-XWRD rd 0 cparasitic c=20f
-XWRDB rdb 0 cparasitic c=20f
+* wire loads of the stretcher links; the extracted core carries its phase lines
 XWIN st_in 0 cparasitic c=20f
 XWDRIVE drive 0 cparasitic c=20f
 XWOUT out 0 cparasitic c=20f

@@ -118,7 +118,7 @@ PITCH = 0.6          # channel and trunk pitch
 TRACK = 0.3          # width of channel tracks and trunks
 SPUR = 0.2           # width of Metal2 spurs
 MARGIN = 1.0         # between a row and its channels
-CAP_GAP = 3.0        # between the two capacitors
+CAP_GAP = 6.0        # between the two capacitors, room for a grounded TopMetal1 shield
 
 
 def um(value):
@@ -337,8 +337,12 @@ def main():
     drive_x = CAP_GAP / 2
     for name, x in (("XC1", hold_x), ("XC2", drive_x)):
         drawing.place(top, drawing.pcell("cmim", w=f"{side}u", l=f"{side}u"), x, 0)
-    # Both bottom plates joined on Metal5
+    # Both bottom plates joined on Metal5, and a grounded TopMetal1 strip between the top plates
     drawing.box(top, "Metal5", hold_x - 0.6, -0.6, drive_x + side + 0.6, side + 0.6)
+    drawing.box(top, "TopMetal1", -1.0, 0, 1.0, side)
+    for k in range(int((side - 2.0) / 2.0) + 1):
+        via_y = 1.0 + 2.0 * k
+        drawing.box(top, "TopVia1", -0.21, via_y - 0.21, 0.21, via_y + 0.21)
 
     # Rows stacked above the capacitors, each with its channels
     tracks = {}                       # net -> list of (y, left, right) on Metal3
