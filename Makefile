@@ -4,10 +4,11 @@ CONFIG := signoff/squill.toml
 BUILD := build
 IVERILOG ?= iverilog
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl test signoff channel plot bench check clean crossings
+.PHONY: all rtl layout layout-png test signoff channel plot bench check clean crossings
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/sim/sequencer.vvp
 
@@ -15,17 +16,26 @@ $(BUILD)/sim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
+# Stretcher core, drawn from the kit's PCells with KLayout's Python module
+layout: $(BUILD)/gds/stretcher.gds
+
+$(BUILD)/gds/stretcher.gds: layout/stretcher.py
+	$(PYTHON_EXE) layout/stretcher.py $@
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py $(BUILD)/gds/stretcher.gds doc/stretcher_layout.png
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # One bench at the typical corner, for example: make bench BENCH=held
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner typ
 
-channel: rtl
+channel: rtl layout
 	signoff sim $(CONFIG) channel --corner typ
 
 # Needs matplotlib, which CI does not install
@@ -41,7 +51,7 @@ clean:
 	rm -rf $(BUILD)
 
 # Everything that CI runs
-check: rtl
+check: rtl layout
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

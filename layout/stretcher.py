@@ -88,13 +88,16 @@ ROWS = [
          "items": "T D XM13 XM13 XM13 XM12 XM13 XM13 XM13 XM12 T XM22 T XM12 XM13 XM13 XM13 XM12 XM13 XM13 XM13 D T"},
         {"kind": "n", "dummy": (1, 1), "items": "T D XM16 XM16 XM15 XM16 XM16 D T"}]},
     {"centre": None, "groups": [
-        {"kind": "p", "body": "VDD", "dummy": (4, 8), "items": "T D XM27 XM27 T XM28 T XM27 XM27 D T"},
-        {"kind": "p", "body": "charge", "items": "T XM41 T"}]},
-    {"centre": None, "groups": [
         {"kind": "n", "rotate": True, "dummy": (1, 16), "items": "T D XM40 XM21 XM40 XM26 XM40 D T"},
         {"kind": "n", "items": "T XM19 XM25 XM44 XM46 T"},
         {"kind": "p", "body": "VDD", "items": "T XM14 XM14 XM17 XM18 XM29 XM45 XM47 T"}]},
+    {"centre": None, "groups": [
+        {"kind": "p", "body": "VDD", "dummy": (4, 8), "items": "T D XM27 XM27 T XM28 T XM27 XM27 D T"},
+        {"kind": "p", "body": "charge", "items": "T XM41 T"}]},
 ]
+
+# Nets whose trunks run on the left of the rows
+LEFT_TRUNKS = "VDD VSS VBN VBP TRKB WR WRB RD RDB late lateb".split()
 
 # Track order in every channel, bottom up: the inputs and the hold side first, the phase lines last
 NET_ORDER = ("SENSE HOLD tail first second inverting IN OUT charge lift source pullup pulldown turn copy "
@@ -410,20 +413,41 @@ def main():
                 tracks.setdefault(net, []).append([ty_track, xs])
         y += PITCH * len(up_tracks) + MARGIN + 1.0
 
-    # Trunks on Metal4: the drive net on the right of everything, the others on the left
+    # Trunks on Metal4. Supplies, biases and phase lines run on the left, away from the hold node. The
+    # drive net runs on the right down to its capacitor. Every other net that spans rows gets a trunk
+    # near the middle of its own terminals, because its wire capacitance slows the read loop.
     row_left = min(ox for ox, _ in placed) - 4.0
     row_right = max(ox + row.width for (ox, _), row in zip(placed, rows)) + 4.0
     everything_left = min(row_left, hold_x - 4.0)
-    trunk_nets = [net for net in NET_ORDER if net in tracks and net not in ("SENSE", "HOLD")
-                  and (len(tracks[net]) > 1 or net in PORTS)]
     trunk_x = {}
+    spans = []                        # (x, low, high) of every trunk drawn so far
     slot = 0
-    for net in trunk_nets:
-        if net == "DRIVE":
-            continue
-        trunk_x[net] = snap(everything_left - PITCH * slot, 0.01)
-        slot += 1
+    for net in NET_ORDER:
+        if net in LEFT_TRUNKS and net in tracks and (len(tracks[net]) > 1 or net in PORTS):
+            trunk_x[net] = snap(everything_left - PITCH * slot, 0.01)
+            slot += 1
     trunk_x["DRIVE"] = snap(max(row_right, drive_x + side + 4.0), 0.01)
+    sense_y, sense_xs = tracks["SENSE"][0]
+    for net, x in trunk_x.items():
+        ys = [entry[0] for entry in tracks[net]]
+        spans.append((x, min(ys) - 1.0, max(ys) + 1.0))
+    local = [net for net in NET_ORDER if net in tracks and net not in trunk_x and len(tracks[net]) > 1]
+    for net in local:
+        ys = [entry[0] for entry in tracks[net]]
+        low, high = min(ys) - 1.0, max(ys) + 1.0
+        xs = sorted(x for entry in tracks[net] for x in entry[1])
+        target = snap(xs[len(xs) // 2], 0.01)
+        for k in range(400):
+            x = snap(target + PITCH * ((k + 1) // 2) * (1 if k % 2 else -1), 0.01)
+            clash = any(abs(x - other) < PITCH - 1e-6 and low < top and bottom < high
+                        for other, bottom, top in spans)
+            over_sense = low < sense_y < high and min(sense_xs) - 2.0 < x < max(sense_xs) + 2.0
+            if not clash and not over_sense:
+                break
+        else:
+            raise SystemExit(f"no free trunk for {net}")
+        trunk_x[net] = x
+        spans.append((x, low, high))
 
     # Tracks on Metal3, out to their trunk where they have one
     for net, entries in tracks.items():
