@@ -338,7 +338,7 @@ def main():
     side = CAPACITORS["XC1"][2]
     hold_x = -CAP_GAP / 2 - side
     drive_x = CAP_GAP / 2
-    for name, x in (("XC1", hold_x), ("XC2", drive_x)):
+    for x in (hold_x, drive_x):
         drawing.place(top, drawing.pcell("cmim", w=f"{side}u", l=f"{side}u"), x, 0)
     # Both bottom plates joined on Metal5, and a grounded TopMetal1 strip between the top plates
     drawing.box(top, "Metal5", hold_x - 0.6, -0.6, drive_x + side + 0.6, side + 0.6)
@@ -348,7 +348,7 @@ def main():
         drawing.box(top, "TopVia1", -0.21, via_y - 0.21, 0.21, via_y + 0.21)
 
     # Rows stacked above the capacitors, each with its channels
-    tracks = {}                       # net -> list of (y, left, right) on Metal3
+    tracks = {}                       # net -> [y, x of each spur] of every Metal3 track
     vias = []                         # (lower metal, x, y)
     y = side + 0.6 + 4.0
     placed = []
@@ -392,8 +392,7 @@ def main():
         extents = {}
         for net, tx, ty, direction in row.terminals:
             gx, gy = snap(tx + offset_x), snap(ty + offset_y)
-            ends = track_y[(net, direction)]
-            ty_track = ends[0]
+            ty_track = track_y[(net, direction)][0]
             drawing.via(top, 1, gx, gy)
             low, high = sorted((gy, ty_track))
             drawing.box(top, "Metal2", gx - SPUR / 2, low - 0.145, gx + SPUR / 2, high + 0.145)
