@@ -24,29 +24,27 @@ DEVICES = {
     "XM9": ("p", "pullup turn VDD VDD", 16, 2, 1, 2),
     "XM10": ("p", "pulldown turn VDD VDD", 16, 2, 1, 2),
     "XM11": ("n", "pulldown first VSS VSS", 6, 2, 1, 2),
-    "XM21": ("n", "pullup VBN VSS VSS", 1, 16, 1, 1),
-    "XM12": ("p", "pullup pullup VDD VDD", 1, 1, 4, 4),
-    "XM13": ("p", "lift pullup source VDD", 1, 1, 12, 12),
-    "XM14": ("p", "source RD VDD VDD", 8, 0.5, 1, 2),
-    "XM40": ("n", "lift VBN VSS VSS", 1, 16, 3, 3),
+    "XM21": ("n", "pullup VBN VSS VSS", 1, 8, 1, 1),
+    "XM12": ("p", "pullup pullup VDD VDD", 2, 1, 2, 2),
+    "XM13": ("p", "lift pullup source VDD", 2, 1, 6, 6),
+    "XM14": ("p", "source late VDD VDD", 8, 0.5, 1, 2),
+    "XM40": ("n", "lift VBN VSS VSS", 1, 8, 3, 3),
     "XM41": ("p", "charge charge lift charge", 2, 0.5, 1, 1),
     "XM15": ("n", "pulldown pulldown VSS VSS", 1, 1, 1, 1),
     "XM16": ("n", "charge pulldown VSS VSS", 4, 1, 1, 4),
-    "XM17": ("p", "pullup WR clamp VDD", 1, 0.5, 1, 1),
-    "XM18": ("p", "clamp RD VDD VDD", 1, 0.5, 1, 1),
     "XM19": ("n", "pulldown TRKB VSS VSS", 1, 0.6, 1, 1),
     "XM22": ("p", "copy pullup VDD VDD", 1, 1, 1, 1),
     "XM23": ("n", "copy copy VSS VSS", 4, 4, 1, 2),
     "XM24": ("n", "DRIVE copy down VSS", 4, 4, 1, 2),
     "XM25": ("n", "down RD VSS VSS", 1, 0.6, 1, 1),
-    "XM26": ("n", "turned VBN VSS VSS", 1, 16, 1, 1),
+    "XM26": ("n", "turned VBN VSS VSS", 1, 8, 1, 1),
     "XM27": ("p", "turned turned VDD VDD", 4, 8, 4, 4),
     "XM28": ("p", "up turned VDD VDD", 4, 8, 1, 1),
     "XM29": ("p", "DRIVE RDB up VDD", 1, 0.5, 1, 1),
     "XM30": ("n", "inverting WR IN VSS", 2, 0.6, 1, 1),
     "XM31": ("p", "inverting WRB IN VDD", 4, 0.5, 1, 1),
-    "XM32": ("n", "inverting RD OUT VSS", 2, 0.6, 1, 1),
-    "XM33": ("p", "inverting RDB OUT VDD", 4, 0.5, 1, 1),
+    "XM32": ("n", "inverting late OUT VSS", 2, 0.6, 1, 1),
+    "XM33": ("p", "inverting lateb OUT VDD", 4, 0.5, 1, 1),
     "XM34": ("n", "HOLD WR charge VSS", 2, 0.6, 1, 1),
     "XM35": ("p", "HOLD WRB charge VDD", 2, 0.6, 1, 1),
     "XM36": ("n", "charge RD OUT VSS", 1, 0.6, 1, 1),
@@ -84,13 +82,12 @@ ROWS = [
         {"kind": "p", "body": "VDD", "dummy": (8, 2), "items": "T D XM8 XM9 XM10 XM10 XM9 XM8 D T"},
         {"kind": "n", "dummy": (2, 4), "items": "T D XM23 XM24 XM24 XM23 D T"}]},
     {"centre": None, "groups": [
-        {"kind": "p", "body": "VDD", "dummy": (1, 1),
-         "items": "T D XM13 XM13 XM13 XM12 XM13 XM13 XM13 XM12 T XM22 T XM12 XM13 XM13 XM13 XM12 XM13 XM13 XM13 D T"},
+        {"kind": "p", "body": "VDD", "dummy": (2, 1), "items": "T D XM13 XM13 XM13 XM12 XM22 XM12 XM13 XM13 XM13 D T"},
         {"kind": "n", "dummy": (1, 1), "items": "T D XM16 XM16 XM15 XM16 XM16 D T"}]},
     {"centre": None, "groups": [
-        {"kind": "n", "rotate": True, "dummy": (1, 16), "items": "T D XM40 XM21 XM40 XM26 XM40 D T"},
+        {"kind": "n", "rotate": True, "dummy": (1, 8), "items": "T D XM40 XM21 XM40 XM26 XM40 D T"},
         {"kind": "n", "items": "T XM19 XM25 XM44 XM46 T"},
-        {"kind": "p", "body": "VDD", "items": "T XM14 XM14 XM17 XM18 XM29 XM45 XM47 T"}]},
+        {"kind": "p", "body": "VDD", "items": "T XM14 XM14 XM29 XM45 XM47 T"}]},
     {"centre": None, "groups": [
         {"kind": "p", "body": "VDD", "dummy": (4, 8), "items": "T D XM27 XM27 T XM28 T XM27 XM27 D T"},
         {"kind": "p", "body": "charge", "items": "T XM41 T"}]},
@@ -101,7 +98,7 @@ LEFT_TRUNKS = "VDD VSS VBN VBP TRKB WR WRB RD RDB late lateb".split()
 
 # Track order in every channel, bottom up: the inputs and the hold side first, the phase lines last
 NET_ORDER = ("SENSE HOLD tail first second inverting IN OUT charge lift source pullup pulldown turn copy "
-             "turned up down clamp DRIVE VBN VBP late lateb TRKB WR WRB RD RDB VDD VSS").split()
+             "turned up down DRIVE VBN VBP late lateb TRKB WR WRB RD RDB VDD VSS").split()
 
 # Layers
 LAYERS = {
