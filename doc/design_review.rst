@@ -41,8 +41,8 @@ First review
      - A grounded biquad capacitor switched at its low-impedance side never trims, so Q moves and the trimmed
        peaking time stays 5 to 6% off. The corners fell on codes 0 and 7.
      - Degrades peaking_time
-     - Grounded capacitors are switched at their signal node, and the code range is 0.78 to 1.28 of the typical
-       value.
+     - Grounded capacitors are switched at their signal node, and the code range is 0.711 to 1.341 of the
+       typical value in steps of 0.09, which puts the corners at codes 1 and 6.
      - peaking (trim_code, peaking_time_code0_us, peaking_time_code7_us).
    * - R5
      - Write went straight to Read. The level shifters' slow rising edges let RD close before WR opens, which
@@ -65,6 +65,8 @@ First review
      - The noise budget misstated the S1 white and 1/f terms.
      - Cosmetic
      - Budget corrected to 5.0 e (5.4 e at 85 C). Off units of the CIN bank load IN, not the virtual ground.
+       The built shaper gives 5.0 e at typ, of which RD is 2.6 e, the S1 amplifier 1.9 e, S1's reference
+       filter 1.1 e, the bias 1.3 e and S2 to S4 together 3.0 e.
      - noise.
    * - R9
      - The CPU table did not add up and left out the fault reruns.
@@ -119,28 +121,139 @@ Second reading
      - level_down is an hv inverter followed by a kit inverter, so TRIG is active high from discriminator onset.
      - channel (write_delay_us, write must start within 0.17 us of the step).
 
-Cases that still fail
----------------------
+Review of the landed channel
+----------------------------
 
-The last whole sign-off run (schematic) shows three of these cases still open at a corner. Each stands on the
-pending list with its figure.
+The landed channel was read as a design review, benches, scripts and waveforms together, against its first whole
+sign-off run. Each case was mended before the corners were closed, because each changed what a met row meant.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 50
+   :widths: 4 34 12 28 22
 
    * - Id
-     - Bench case
-     - What the run shows
-   * - R4
-     - peaking (trim_code_range)
-     - The search picks code 0 at slow_cold. The range of 0.78 to 1.28 is about half a code short at the slow
-       end for the RC spread of 0.81 to 1.21 plus the amplifiers' delay. The peaking time is still met.
-   * - S1
-     - pileup (reads_close_small)
-     - At slow_cold two 500 e pulses 120 ns apart give one discriminator pulse, so the sequencer sees one
-       trigger and reads their sum. The counter is not at fault, and the fast path must release sooner.
-   * - S3
-     - trigger (trigger_floor)
-     - One seed at typ (250 e) and one at slow_cold (200 e) lie under the 270 e floor, while every seed fires
-       and releases (missed_triggers is 0).
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A failed ``meas`` kept its last value, and the stability bench never cleared its figures between loops,
+       so a stage with no 0 dB crossing printed another stage's margin.
+     - Hides a failure
+     - The stability bench writes each loop gain to a file, and scripts/loop_gain.py finds every falling unity
+       crossing. A loop without one prints ``fail``.
+     - stability at every corner; tests/test_loop_gain.py (no crossing, garbled sweep, worst of two crossings
+       in both orders).
+   * - V2
+     - The pile-up rows counted reads only, so a pair that gave no trigger at all met every pile-up row.
+     - Hides a failure
+     - Each close pair must show one PILEUP pulse or two TRIG_OUT edges, or its figure prints ``failed``.
+     - pileup at every corner; tests/test_channel_read.py (a pair that never triggers, a pair seen once).
+   * - V3
+     - The held bench's input peaked at 0.50 us at every corner, while the untrimmed shaper peaks at 0.41 us at
+       fast_hot and 0.61 us at slow_cold, so the write loop's lag was understated at fast_hot.
+     - Degrades margin
+     - The held bench drives the stretcher from the slow shaper itself at code 3, with the bias block and the
+       bench preamplifier.
+     - held at every corner and 20 seeds.
+   * - V4
+     - The long read of after_long_read lasted 2.25 us, not 3 us, and re-arm came 0.19 us before the small pulse.
+     - Row does not measure what it says
+     - READ_REQ holds the read for 3.2 us, and the 500 e pulse comes 20 ns after re-arm. The project row
+       long_read fails if the read is shorter than 3 us.
+     - channel (long_read_us, step_after_long_read_us, held_error_after_long_read_mv).
+   * - V5
+     - The hold switch's PMOS is off for holds below about 1.1 V, so the NMOS injection (about 1.4 mV at 10% of
+       range) was not cancelled over most of the range, while the comment said it was.
+     - Degrades margin
+     - Each half of the hold switch has a half-size dummy on the hold node, switched after WR has fallen, so each
+       half's injection is taken back over the whole 0.4 to 1.6 V range.
+     - held (10% and 100% pulses).
+   * - V6
+     - The trigger bench left out the slow shaper's input capacitor bank on IN, so FOUT was 2 to 3% larger than
+       in the channel.
+     - Cosmetic
+     - The trigger bench loads IN with the slow shaper's input bank at code 3 and the 40 fF wire.
+     - trigger at every corner and 10 seeds.
+   * - W1
+     - Found while mending V4. The small pulse after re-arm fell at a clock phase that no other pulse covered,
+       and its write started 0.173 us after the step, beyond the 0.17 us of write_delay. The synchroniser's
+       stages sampled on the falling and then the rising edge, so a trigger that just missed a falling edge
+       waited 2.5 periods.
+     - Degrades margin
+     - The stages sample on the rising and then the falling edge, each with half a period to resolve, and the
+       state register takes the trigger at the next rising edge.
+     - channel (write_delay_us, 0.124 us at typ).
+
+Review of the trigger path's coupling
+-------------------------------------
+
+The trigger threshold spread over seeds by 200 to 550 e, mostly from the offsets of the fast stages, so the
+discriminator's input was AC-coupled. That change of the plan went to a reviewer who had no part in it, with the
+specification, before it was built. The reviewer worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - With a plain 20 us coupling each pulse leaves about 0.34 mV of undershoot per 1000 e. After the 40000 e
+       that come before it in the pileup bench, the first 500 e pair sits 9 to 10 mV low and goes unseen at typ
+       and fast_hot.
+     - Blocks pileup_close_small
+     - A gated restorer: the 2 MOhm return is cut while the discriminator's output is high, and an RC timer of
+       about 2 us closes it again if the output stays high.
+     - pileup at every corner (every pair seen); a scratch run of a 500 e pulse 3 us after four 10000 e pulses,
+       which fires at typ and fast_hot.
+   * - T2
+     - At 200 kcps of 10000 e pulses the plain coupling moves the trigger baseline by 4.9 mV rms, so small pulses
+       after a burst are missed and not flagged.
+     - Degrades margin
+     - The gated restorer of T1.
+     - Not run. Long records belong to the channel model, which is not built yet.
+   * - T3
+     - Larger loads alone leave the discriminator's offset at 1.5 mV, which takes a slow_cold seed under 270 e.
+     - Degrades margin
+     - Input pair of 40/1 um, loads of 3/6 um, both stages at twice the current (1.2 mV sigma in a scratch run of
+       11 seeds).
+     - trigger at every corner and 10 seeds.
+   * - T4
+     - The stability bench held a hand copy of the fast shaper, which would not have seen the change.
+     - Degrades margin
+     - The stability bench now generates every broken loop from the block files at run time.
+     - stability at every corner.
+   * - T5
+     - The coupling loss is 2.5%, not 1%, once the rppd's own capacitance to the substrate is counted.
+     - Cosmetic
+     - Counted in the gain of the second fast stage.
+     - trigger (measured thresholds).
+   * - T6
+     - One 10 pF cap_cmim breaks the kit's largest-MIM rule.
+     - Cosmetic
+     - Two 5 pF units.
+     - The discriminator is not drawn in this release.
+   * - T7
+     - The pulse area and the rate shift were about 10% low in the proposal.
+     - Cosmetic
+     - Numbers corrected.
+     - None needed.
+   * - T8
+     - A coupling at FOUT would shift the fast bench's staircase after its 10000 e pulse.
+     - Cosmetic
+     - FOUT stays DC-coupled, and the coupling sits inside the discriminator.
+     - fast.
+   * - T9
+     - The coupling does nothing for the slow release of two 500 e pulses 120 ns apart at slow_cold.
+     - Row stays missed
+     - Fast shaper time constants of 15 ns and twice the discriminator current.
+     - pileup at slow_cold (reads_close_small is 0).
+   * - T10
+     - The coupled input needs about 120 us at slow_cold to settle after power-up, not 20 us.
+     - Cosmetic
+     - Stated in the datasheet.
+     - None. The benches start from the operating point.
