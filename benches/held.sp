@@ -1,21 +1,28 @@
-Squill stretcher held error, pulses of 100, 10, 95 and 50 percent of full scale
+Squill stretcher held error, 100 and 10 percent pulses from the untrimmed slow shaper
+.include $ROOT/circuit/shaper_cr.spice
+.include $ROOT/circuit/shaper_pole.spice
+.include $ROOT/circuit/shaper_mfb.spice
+.include $ROOT/circuit/slow_shaper.spice
+.include $ROOT/benches/common/supplies.sp
+.include $ROOT/benches/common/preamplifier.sp
 
-.param fullscale=1.2 baseline=0.4 tau=0.125u period=3u start=0.2u
+* The stretcher sees the shaper's own pulse, which peaks 0.43 us after the step at fast_hot and 0.63 us at
+* slow_cold. The phases keep the channel's timing from the step (write 0.1 to 0.75 us, read from 0.8 us).
+.param start=0.2u period=3u
 .param write_delay=0.1u write_time=0.65u gap_time=50n read_time=1u
-
-* supplies
-VDD vdd 0 {vdd}
-VDDD vddd 0 {vddd}
 
 * bias block
 XBIAS vdd 0 vbn vbp vmid vls vth bias
 
-* shaper-like input, CR-RC4 peaking at 4 tau
-* A small pulse follows the full-scale one, so track must pull the hold back down.
-.func shape(x) {u(x)*(x/tau)*(x/tau)*(x/tau)*(x/tau)*exp(4-x/tau)/256}
-BSHAPER source 0 V = {baseline} + {fullscale}*(1.00*shape(time-start) + 0.10*shape(time-start-period)
-+ + 0.95*shape(time-start-2*period) + 0.50*shape(time-start-3*period))
-RSOURCE source st_in 300
+* preamplifier steps of 10000 e, then 1000 e after the full-scale pulse has been read
+VSTEP step 0 pwl(0 0 {start} 0 {start+20n} {10000*electron}
++ {start+period} {10000*electron} {start+period+20n} {11000*electron})
+
+* untrimmed slow shaper, code 3
+XUPT0 trim0 t0 t0b vddd vdd 0 level_up
+XUPT1 trim1 t1 t1b vddd vdd 0 level_up
+XUPT2 trim2 t2 t2b vddd vdd 0 level_up
+XSLOW in st_in vmid vls t0 t1 t2 t0b t1b t2b vbn vbp vdd 0 slow_shaper
 
 * logic phases, 1 ns edges
 VTRK trk_logic 0 PULSE({vddd} 0 {start+write_delay} 1n 1n {write_time+2*gap_time+read_time-1n} {period})
@@ -38,19 +45,18 @@ XWWR wr 0 cparasitic c=20f
 XWWRB wrb 0 cparasitic c=20f
 XWRD rd 0 cparasitic c=20f
 XWRDB rdb 0 cparasitic c=20f
-XWIN st_in 0 cparasitic c=20f
+XWIN st_in 0 cparasitic c=30f
 XWDRIVE drive 0 cparasitic c=20f
 XWOUT out 0 cparasitic c=20f
 
-* device under test
+* device under test, loaded by the supplies' 5 pF on out
 XSTRETCHER st_in st_hold st_hold drive out trk wr rd trkb wrb rdb vbn vbp vdd 0 stretcher
 XBUFFER drive out out vbn vbp vdd 0 output_buffer
-CLOAD out 0 5p
 
 .control
 set num_threads=1
 save st_in out valid rd_logic
-tran 1n 12.2u
+tran 1n 6.2u
 linearize st_in out valid rd_logic
 set wr_singlescale
 set wr_vecnames

@@ -7,32 +7,38 @@ XM2 second inverting tail tail sg13_hv_pmos w=8u l=0.5u  $ matches XM1, body to 
 XM3 tail VBP VDD VDD sg13_hv_pmos w=4u l=2u m=2  $ two bias units, 20 uA
 
 * branch loads and copies
-XM4 first first VSS VSS sg13_hv_nmos w=2u l=2u  $ unit size, 10 uA per branch
-XM5 second second VSS VSS sg13_hv_nmos w=2u l=2u  $ matches XM4
-XM6 pullup first VSS VSS sg13_hv_nmos w=2u l=2u  $ first-branch copy sinks from the pull-up node
-XM7 turn second VSS VSS sg13_hv_nmos w=2u l=2u  $ second-branch copy turned up through XM8
-XM8 turn turn VDD VDD sg13_hv_pmos w=4u l=2u  $ unit PMOS size
-XM9 pullup turn VDD VDD sg13_hv_pmos w=4u l=2u  $ second-branch copy into the pull-up node
-XM10 pulldown turn VDD VDD sg13_hv_pmos w=4u l=2u  $ second-branch copy into the pull-down node
-XM11 pulldown first VSS VSS sg13_hv_nmos w=2u l=2u  $ first-branch copy sinks from the pull-down node
+XM4 first first VSS VSS sg13_hv_nmos w=6u l=2u  $ wide, so the pair keeps 0.3 V of drain room at a 0.4 V input at fast_hot
+XM5 second second VSS VSS sg13_hv_nmos w=6u l=2u  $ matches XM4
+XM6 pullup first VSS VSS sg13_hv_nmos w=6u l=2u  $ first-branch copy sinks from the pull-up node
+XM7 turn second VSS VSS sg13_hv_nmos w=6u l=2u  $ second-branch copy turned up through XM8
+XM8 turn turn VDD VDD sg13_hv_pmos w=16u l=2u  $ wide, so XM9 stays saturated with the pull-up node 0.45 V below VDD
+XM9 pullup turn VDD VDD sg13_hv_pmos w=16u l=2u  $ second-branch copy into the pull-up node
+XM10 pulldown turn VDD VDD sg13_hv_pmos w=16u l=2u  $ second-branch copy into the pull-down node
+XM11 pulldown first VSS VSS sg13_hv_nmos w=6u l=2u  $ first-branch copy sinks from the pull-down node
+
+* pull-up node standing current
+* XM21 draws one VBN unit from the pull-up node in every phase. The write then stops where XM12 carries
+* this current, which is also the read balance, so the pull-up node ends the write where it sits in read.
+XM21 pullup VBN VSS VSS sg13_hv_nmos w=1u l=16u  $ 0.6 uA, long for matching with XM26 and XM40
+XM12 pullup pullup VDD VDD sg13_hv_pmos w=1u l=1u m=4  $ small diode keeps the pull-up node fast at 0.6 uA
 
 * class B pull-up, off in read
-XM12 pullup pullup VDD VDD sg13_hv_pmos w=1u l=1u m=4  $ small diode keeps the pull-up node fast at low current
-XM13 charge pullup source VDD sg13_hv_pmos w=1u l=1u m=12  $ three times XM12, up to 60 uA, enough for full-scale slewing with the write loop stable at 1 uA
+XM13 lift pullup source VDD sg13_hv_pmos w=1u l=1u m=12  $ three times XM12, up to 60 uA for full-scale slewing
 XM14 source RD VDD VDD sg13_hv_pmos w=8u l=0.5u  $ wide, drops little at the 60 uA peak
+XM40 lift VBN VSS VSS sg13_hv_nmos w=1u l=16u m=3  $ three units of XM21 take the standing 1.8 uA of XM13
+XM41 charge charge lift charge sg13_hv_pmos w=2u l=0.5u  $ one-way diode, narrow for little coupling as lift falls
+
+* Note that XM41's well sits on the charge node. With its well on lift, the drain junction
+* would conduct from the hold once lift falls to ground after the peak.
 
 * class B pull-down
 XM15 pulldown pulldown VSS VSS sg13_hv_nmos w=1u l=1u  $ small diode, as XM12
 XM16 charge pulldown VSS VSS sg13_hv_nmos w=4u l=1u  $ four times XM15
 
 * pull-up node parked in gap, pull-down node parked outside track
-XM17 pullup WR clamp VDD sg13_hv_pmos w=1u l=0.5u  $ minimum clamp, carries only 10 uA
+XM17 pullup WR clamp VDD sg13_hv_pmos w=1u l=0.5u  $ minimum clamp, fully on with its gate at ground
 XM18 clamp RD VDD VDD sg13_hv_pmos w=1u l=0.5u  $ in series with XM17, off when WR or RD is high
 XM19 pulldown TRKB VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum clamp
-
-* read bias of the pull-up node
-XM20 pullup RD inject VSS sg13_hv_nmos w=1u l=0.6u  $ minimum switch
-XM21 inject VBN VSS VSS sg13_hv_nmos w=1u l=16u  $ 0.6 uA keeps the pull-up node awake in read, small so ratio errors stay small
 
 * read output stage
 XM22 copy pullup VDD VDD sg13_hv_pmos w=1u l=1u  $ one unit of XM12, a quarter of it, sets the read loop gain
@@ -51,14 +57,25 @@ XM32 inverting RD OUT VSS sg13_hv_nmos w=2u l=0.6u  $ as XM30
 XM33 inverting RDB OUT VDD sg13_hv_pmos w=4u l=0.5u  $ as XM31
 
 * hold switch, guarded by OUT in read
-XM34 HOLD WR charge VSS sg13_hv_nmos w=1u l=0.6u  $ minimum size for little charge injection
-XM35 HOLD WRB charge VDD sg13_hv_pmos w=1u l=0.6u  $ equal gate area to XM34, so their injections cancel
+* The PMOS is off for holds below about 1.1 V, so each half gets its own half-size dummy on the hold. The
+* dummies and the buffer preset switch act only after WR has fallen (late, lateb), so the preset still holds
+* the charge node on 2 pF while the hold switch opens, its charge splits evenly and the dummies take back the hold's half.
+XM34 HOLD WR charge VSS sg13_hv_nmos w=2u l=0.6u  $ twice XM42, low on-resistance inside the write loop
+XM35 HOLD WRB charge VDD sg13_hv_pmos w=2u l=0.6u  $ twice XM43, passes the top of the range
 XM36 charge RD OUT VSS sg13_hv_nmos w=1u l=0.6u  $ guard switch, carries no current
 XM37 charge RDB OUT VDD sg13_hv_pmos w=1u l=0.5u  $ guard switch, complement
+XM42 HOLD late HOLD VSS sg13_hv_nmos w=1u l=0.6u  $ dummy of XM34
+XM43 HOLD lateb HOLD VDD sg13_hv_pmos w=1u l=0.6u  $ dummy of XM35
+
+* late copies of write
+XM44 late WR VSS VSS sg13_hv_nmos w=4u l=0.6u  $ strong, so late rises only once WR is below 1 V and XM34 is off
+XM45 late WR VDD VDD sg13_hv_pmos w=1u l=4u  $ weak
+XM46 lateb late VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum inverter
+XM47 lateb late VDD VDD sg13_hv_pmos w=2u l=0.5u  $ minimum inverter
 
 * buffer input preset to the hold outside read
-XM38 DRIVE WR charge VSS sg13_hv_nmos w=1u l=0.6u  $ minimum switch
-XM39 DRIVE WRB charge VDD sg13_hv_pmos w=1u l=0.5u  $ complement
+XM38 DRIVE late charge VDD sg13_hv_pmos w=1u l=0.5u  $ minimum switch, opens after the hold switch
+XM39 DRIVE lateb charge VSS sg13_hv_nmos w=1u l=0.6u  $ complement
 
 * capacitors
 XC1 HOLD VSS cap_cmim w=36.5u l=36.5u  $ 2 pF hold
