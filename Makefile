@@ -5,9 +5,9 @@ BUILD := build
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
-.PHONY: all rtl test signoff channel plot bench check clean
+.PHONY: all rtl layout test signoff channel plot bench check clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/sim/sequencer.vvp
 
@@ -15,17 +15,25 @@ $(BUILD)/sim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
+# Stretcher core, drawn from the kit's PCells by a klayout.db script
+PYTHON_EXE ?= $(PYTHON)
+
+layout: $(BUILD)/gds/stretcher.gds
+
+$(BUILD)/gds/stretcher.gds: layout/stretcher.py circuit/stretcher.spice
+	$(PYTHON_EXE) layout/stretcher.py $@
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # One bench at the typical corner, for example: make bench BENCH=held
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner typ
 
-channel: rtl
+channel: rtl layout
 	signoff sim $(CONFIG) channel --corner typ
 
 # Needs matplotlib, which CI does not install
@@ -37,7 +45,7 @@ clean:
 	rm -rf $(BUILD)
 
 # Everything that CI runs
-check: rtl
+check: rtl layout
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

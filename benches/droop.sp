@@ -28,13 +28,7 @@ XLTRK trk_buffered trk trkb vddd vdd 0 level_up
 XLWR wr_buffered wr wrb vddd vdd 0 level_up
 XLRD rd_buffered rd rdb vddd vdd 0 level_up
 
-* wire loads of the phase lines and the stretcher links
-XWTRK trk 0 cparasitic c=20f
-XWTRKB trkb 0 cparasitic c=20f
-XWWR wr 0 cparasitic c=20f
-XWWRB wrb 0 cparasitic c=20f
-XWRD rd 0 cparasitic c=20f
-XWRDB rdb 0 cparasitic c=20f
+* wire loads of the stretcher links
 XWIN st_in 0 cparasitic c=20f
 XWDRIVE drive 0 cparasitic c=20f
 XWOUT out 0 cparasitic c=20f

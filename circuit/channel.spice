@@ -31,12 +31,6 @@ XW_SHOUT SHOUT VSS cparasitic c=30f  $ shaper to stretcher
 XW_DRIVE DRIVE VSS cparasitic c=10f  $ stretcher to buffer, abutted
 XW_OUT OUT VSS cparasitic c=60f  $ buffer to pad and read loop return
 XW_FOUT FOUT VSS cparasitic c=20f  $ fast shaper to discriminator
-XW_TRK TRK_H VSS cparasitic c=15f  $ phase lines across the stretcher
-XW_WR WR_H VSS cparasitic c=15f  $ same phase-line run
-XW_RD RD_H VSS cparasitic c=15f  $ same phase-line run
-XW_TRKB TRK_HB VSS cparasitic c=15f  $ same phase-line run
-XW_WRB WR_HB VSS cparasitic c=15f  $ same phase-line run
-XW_RDB RD_HB VSS cparasitic c=15f  $ same phase-line run
 XW_VBN VBN VSS cparasitic c=50f  $ bias lines to every block
 XW_VBP VBP VDD cparasitic c=50f  $ as VBN, to the supply it is referred to
 XW_VMID VMID VSS cparasitic c=30f  $ reference to the four slow stages
