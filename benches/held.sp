@@ -1,4 +1,4 @@
-Squill stretcher held error, 100 and 10 percent pulses from the untrimmed slow shaper
+Squill stretcher held error, 100, 5 and 10 percent pulses from the untrimmed slow shaper
 .include $ROOT/circuit/shaper_cr.spice
 .include $ROOT/circuit/shaper_pole.spice
 .include $ROOT/circuit/shaper_mfb.spice
@@ -8,15 +8,16 @@ Squill stretcher held error, 100 and 10 percent pulses from the untrimmed slow s
 
 * The stretcher sees the shaper's own pulse, which peaks 0.43 us after the step at fast_hot and 0.63 us at
 * slow_cold. The phases keep the channel's timing from the step (write 0.1 to 0.75 us, read from 0.8 us).
-.param start=0.2u period=3u
+.param start=0.2u period=2.5u
 .param write_delay=0.1u write_time=0.65u gap_time=50n read_time=1u
 
 * bias block
 XBIAS vdd 0 vbn vbp vmid vls vth bias
 
-* preamplifier steps of 10000 e, then 1000 e after the full-scale pulse has been read
+* preamplifier steps of 10000, 500 and 1000 e, each after the one before has been read
 VSTEP step 0 pwl(0 0 {start} 0 {start+20n} {10000*electron}
-+ {start+period} {10000*electron} {start+period+20n} {11000*electron})
++ {start+period} {10000*electron} {start+period+20n} {10500*electron}
++ {start+2*period} {10500*electron} {start+2*period+20n} {11500*electron})
 
 * untrimmed slow shaper, code 3
 XUPT0 trim0 t0 t0b vddd vdd 0 level_up
@@ -50,7 +51,7 @@ XBUFFER drive out out vbn vbp vdd 0 output_buffer
 .control
 set num_threads=1
 save st_in out valid rd_logic
-tran 1n 6.2u
+tran 1n 7.2u
 linearize st_in out valid rd_logic
 set wr_singlescale
 set wr_vecnames

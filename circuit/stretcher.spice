@@ -19,13 +19,13 @@ XM11 pulldown first VSS VSS sg13_hv_nmos w=6u l=2u  $ first-branch copy sinks fr
 * pull-up node standing current
 * XM21 draws one VBN unit from the pull-up node in every phase. The write then stops where XM12 carries
 * this current, which is also the read balance, so the pull-up node ends the write where it sits in read.
-XM21 pullup VBN VSS VSS sg13_hv_nmos w=1u l=16u  $ 0.6 uA, long for matching with XM26 and XM40
-XM12 pullup pullup VDD VDD sg13_hv_pmos w=1u l=1u m=4  $ small diode keeps the pull-up node fast at 0.6 uA
+XM21 pullup VBN VSS VSS sg13_hv_nmos w=1u l=8u  $ 1.2 uA, long for matching with XM26 and XM40
+XM12 pullup pullup VDD VDD sg13_hv_pmos w=2u l=1u m=2  $ small diode, its pole near 300 Mrad/s at 1.2 uA with the wiring
 
 * class B pull-up, off in read
-XM13 lift pullup source VDD sg13_hv_pmos w=1u l=1u m=12  $ three times XM12, up to 60 uA for full-scale slewing
+XM13 lift pullup source VDD sg13_hv_pmos w=2u l=1u m=6  $ three times XM12, up to 60 uA for full-scale slewing
 XM14 source RD VDD VDD sg13_hv_pmos w=8u l=0.5u  $ wide, drops little at the 60 uA peak
-XM40 lift VBN VSS VSS sg13_hv_nmos w=1u l=16u m=3  $ three units of XM21 take the standing 1.8 uA of XM13
+XM40 lift VBN VSS VSS sg13_hv_nmos w=1u l=8u m=3  $ three units of XM21 take the standing 3.6 uA of XM13
 XM41 charge charge lift charge sg13_hv_pmos w=2u l=0.5u  $ one-way diode, narrow for little coupling as lift falls
 
 * Note that XM41's well sits on the charge node. With its well on lift, the drain junction
@@ -41,11 +41,11 @@ XM18 clamp RD VDD VDD sg13_hv_pmos w=1u l=0.5u  $ in series with XM17, off when 
 XM19 pulldown TRKB VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum clamp
 
 * read output stage
-XM22 copy pullup VDD VDD sg13_hv_pmos w=1u l=1u  $ one unit of XM12, a quarter of it, sets the read loop gain
+XM22 copy pullup VDD VDD sg13_hv_pmos w=1u l=1u  $ a quarter of XM12, sets the read loop gain
 XM23 copy copy VSS VSS sg13_hv_nmos w=4u l=4u  $ large for matching
 XM24 DRIVE copy down VSS sg13_hv_nmos w=4u l=4u  $ matches XM23
 XM25 down RD VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum switch, read only
-XM26 turned VBN VSS VSS sg13_hv_nmos w=1u l=16u  $ matches XM21
+XM26 turned VBN VSS VSS sg13_hv_nmos w=1u l=8u  $ matches XM21
 XM27 turned turned VDD VDD sg13_hv_pmos w=4u l=8u m=4  $ long for matching
 XM28 up turned VDD VDD sg13_hv_pmos w=4u l=8u  $ a quarter of XM27, as XM22 to XM12, so read balances where write ends
 XM29 DRIVE RDB up VDD sg13_hv_pmos w=1u l=0.5u  $ minimum switch, read only

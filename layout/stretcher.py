@@ -201,6 +201,7 @@ class Core:
         self.channels = []    # names in order
         self.order = {}       # channel -> net order
         self.fixed = {}       # net -> column x chosen by hand
+        self.row_end = {}     # channel -> right end of its row
 
     def track(self, channel, net, x):
         y, low, high = self.tracks[(channel, net)]
@@ -230,6 +231,7 @@ class Core:
             unit.x = x
             x += unit.width + GAP
         row.x1 = x - GAP
+        self.row_end[row.name + ".g"] = self.row_end[row.name + ".sd"] = row.x1
         top = active_y + height
 
         # well, thick oxide and tap strip, or guard rings
@@ -283,10 +285,26 @@ class Core:
             channels = [c for (c, n) in self.tracks if n == net]
             if (len(channels) > 1 or net in self.ports or net in extra) and net not in nets:
                 nets.append(net)
-        nets.sort(key=lambda net: (net != "VSS", net))
+        # A column stands left of every row, where no terminal drops, or just right of the rows whose channels
+        # it joins, whichever side is nearer the net's terminals, so the tracks stay short.
+        def needed(net):
+            ends = [self.row_end[c] for (c, n) in self.tracks if n == net]
+            return max(ends) + 3000 if ends else x_start
+
+        def centre(net):
+            spans = [(low + high) / 2 for (c, n), (_, low, high) in self.tracks.items() if n == net and low <= high]
+            return sum(spans) / len(spans) if spans else x_start
+
         self.column_x = dict(self.fixed)
-        for net in [net for net in nets if net not in self.fixed]:
-            self.column_x[net] = x_start + (len(self.column_x) - len(self.fixed)) * COLUMN_PITCH
+        left = min(self.fixed.values(), default=0) - COLUMN_PITCH
+        right = -10 ** 9
+        for net in sorted((net for net in nets if net not in self.fixed), key=lambda net: (needed(net), net)):
+            if centre(net) - left < needed(net) - centre(net):
+                self.column_x[net] = left
+                left -= COLUMN_PITCH
+            else:
+                right = max(needed(net), right + COLUMN_PITCH)
+                self.column_x[net] = right
         for (channel, net), (y, low, high) in self.tracks.items():
             if low > high:
                 low = high = self.column_x.get(net, 0)
@@ -380,36 +398,37 @@ def build(path):
 
     # VBN units that set the write and read balance: XM40 around XM21 and XM26
     units = group(["XM21", "XM26", "XM40"], 1)
-    row_b = [dummy("nmos", 1, 16, "VSS")] + interleave(
-        units, ["XM40", "XM21", "XM40", "XM26", "XM40"]) + [dummy("nmos", 1, 16, "VSS")]
+    row_b = [dummy("nmos", 1, 8, "VSS")] + interleave(
+        units, ["XM40", "XM21", "XM40", "XM26", "XM40"]) + [dummy("nmos", 1, 8, "VSS")]
 
-    # read mirror and pull-down
+    # read mirror with its switch beside it, so the node between them stays small
     read = group(["XM23", "XM24"], 2)
     row_c = [dummy("nmos", 2, 4, "VSS")] + interleave(read, ["XM23", "XM24", "XM24", "XM23"]) + \
-        [dummy("nmos", 2, 4, "VSS")] + fingers("XM15") + fingers("XM16") + fingers("XM19") + fingers("XM25")
+        [dummy("nmos", 2, 4, "VSS")] + fingers("XM25")
 
-    # NMOS switches, the hold side first
+    # NMOS switches and the pull-down, the hold side first
     row_d = []
-    for name in ["XM42", "XM34", "XM30", "XM32", "XM36", "XM39", "XM44", "XM46"]:
+    for name in ["XM42", "XM34", "XM16", "XM15", "XM19", "XM36", "XM30", "XM32", "XM39", "XM44", "XM46"]:
         row_d += fingers(name)
 
-    # second-branch mirror, tail source and read switch
+    # second-branch mirror and tail source
     turn = group(["XM8", "XM9", "XM10"], 2)
     row_e = [dummy("pmos", 8, 2, "VDD")] + interleave(turn, ["XM8", "XM9", "XM10", "XM10", "XM9", "XM8"]) + \
-        [dummy("pmos", 8, 2, "VDD")] + fingers("XM3") + fingers("XM14")
+        [dummy("pmos", 8, 2, "VDD")] + fingers("XM3")
 
-    # pull-up mirror and read reference, common centroid
+    # pull-up mirror with XM22 at its centre, the read reference with its switch, and the pull-up's own
+    # supply switch and clamp, so the pull-up, lift and source nodes stay within this row
     pullup = group(["XM12", "XM13", "XM22"], 1)
-    order = ["XM13", "XM13", "XM12", "XM13", "XM13", "XM12", "XM13", "XM13", "XM22",
-             "XM13", "XM13", "XM12", "XM13", "XM13", "XM12", "XM13", "XM13"]
+    order = ["XM13", "XM13", "XM13", "XM12", "XM22", "XM12", "XM13", "XM13", "XM13"]
     reference = group(["XM27", "XM28"], 1)
-    row_f = [dummy("pmos", 1, 1, "VDD")] + interleave(pullup, order) + [dummy("pmos", 1, 1, "VDD")] + \
+    row_f = [dummy("pmos", 2, 1, "VDD")] + interleave(pullup, order) + [dummy("pmos", 2, 1, "VDD")] + \
+        fingers("XM14") + fingers("XM17") + fingers("XM18") + \
         [dummy("pmos", 4, 8, "VDD")] + interleave(reference, ["XM27", "XM27", "XM28", "XM27", "XM27"]) + \
-        [dummy("pmos", 4, 8, "VDD")]
+        [dummy("pmos", 4, 8, "VDD")] + fingers("XM29")
 
-    # PMOS switches and clamps, the hold side first
+    # PMOS switches, the hold side first
     row_g = []
-    for name in ["XM43", "XM35", "XM17", "XM18", "XM29", "XM31", "XM33", "XM37", "XM38", "XM45", "XM47"]:
+    for name in ["XM43", "XM35", "XM37", "XM31", "XM33", "XM38", "XM45", "XM47"]:
         row_g += fingers(name)
 
     # input pair, ABBA with dummies, in its own well
@@ -417,13 +436,14 @@ def build(path):
     row_i = [dummy("pmos", 4, 0.5, "tail")] + interleave(pair, ["XM1", "XM2", "XM2", "XM1"]) + \
         [dummy("pmos", 4, 0.5, "tail")]
 
-    # The switch rows and the pair sit under the capacitors, so the hold node stays within the top corner.
+    # Rows follow the signal: read stage, VBN units, pull-up, diode, second branch, first branch, pair, then
+    # the switch rows under the capacitors, so the hold node stays within the top-left corner.
     axis = 15000
-    rows = [Row("a", "nmos", row_a), Row("b", "nmos", row_b), Row("c", "nmos", row_c),
-            Row("e", "pmos", row_e), Row("f", "pmos", row_f),
+    rows = [Row("c", "nmos", row_c), Row("b", "nmos", row_b), Row("f", "pmos", row_f),
             Row("h", "pmos", fingers("XM41"), well="charge", tap="charge"),
-            Row("d", "nmos", row_d), Row("g", "pmos", row_g),
-            Row("i", "pmos", row_i, well="tail", tap="tail", rings=True)]
+            Row("e", "pmos", row_e), Row("a", "nmos", row_a),
+            Row("i", "pmos", row_i, well="tail", tap="tail", rings=True),
+            Row("d", "nmos", row_d), Row("g", "pmos", row_g)]
 
     # The hold track is the lowest of its channel, between the tap strip and the supply track, and runs
     # left to its own column, away from every phase line. The pair's gate tracks have tail between them.
@@ -434,6 +454,8 @@ def build(path):
             nets.remove(row.tap)
             core.order[row.name + ".sd"] = ["HOLD", row.tap] + nets
     core.order["i.g"] = ["SENSE", "tail", "inverting"]
+    nets = rows[2].nets("up")
+    core.order["f.sd"] = ["VDD", "lift", "source"] + [net for net in nets if net not in ("VDD", "lift", "source")]
     core.fixed["HOLD"] = -4000
     core.fixed["SENSE"] = -5000
 
