@@ -24,7 +24,7 @@ XM12 pullup pullup VDD VDD sg13_hv_pmos w=2u l=1u m=2  $ small diode, its pole n
 
 * class B pull-up, off in read
 XM13 lift pullup source VDD sg13_hv_pmos w=2u l=1u m=6  $ three times XM12, up to 60 uA for full-scale slewing
-XM14 source RD VDD VDD sg13_hv_pmos w=8u l=0.5u  $ wide, drops little at the 60 uA peak
+XM14 source late VDD VDD sg13_hv_pmos w=8u l=0.5u  $ wide, drops little at the 60 uA peak; off from the gap on
 XM40 lift VBN VSS VSS sg13_hv_nmos w=1u l=8u m=3  $ three units of XM21 take the standing 3.6 uA of XM13
 XM41 charge charge lift charge sg13_hv_pmos w=2u l=0.5u  $ one-way diode, narrow for little coupling as lift falls
 
@@ -35,9 +35,7 @@ XM41 charge charge lift charge sg13_hv_pmos w=2u l=0.5u  $ one-way diode, narrow
 XM15 pulldown pulldown VSS VSS sg13_hv_nmos w=1u l=1u  $ small diode, as XM12
 XM16 charge pulldown VSS VSS sg13_hv_nmos w=4u l=1u  $ four times XM15
 
-* pull-up node parked in gap, pull-down node parked outside track
-XM17 pullup WR clamp VDD sg13_hv_pmos w=1u l=0.5u  $ minimum clamp, fully on with its gate at ground
-XM18 clamp RD VDD VDD sg13_hv_pmos w=1u l=0.5u  $ in series with XM17, off when WR or RD is high
+* pull-down node parked outside track
 XM19 pulldown TRKB VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum clamp
 
 * read output stage
@@ -49,12 +47,15 @@ XM26 turned VBN VSS VSS sg13_hv_nmos w=1u l=8u  $ matches XM21
 XM27 turned turned VDD VDD sg13_hv_pmos w=4u l=8u m=4  $ long for matching
 XM28 up turned VDD VDD sg13_hv_pmos w=4u l=8u  $ a quarter of XM27, as XM22 to XM12, so read balances where write ends
 XM29 DRIVE RDB up VDD sg13_hv_pmos w=1u l=0.5u  $ minimum switch, read only
+XM48 OUT RD up VDD sg13_hv_pmos w=1u l=0.5u  $ outside read XM28's current flows into OUT, so up stays near DRIVE
 
 * input switches
+* OUT reaches the inverting input from the gap on (late), once IN has left it, so the pair already compares
+* the hold with OUT in the gap and the pull-up node is at its read level when read begins.
 XM30 inverting WR IN VSS sg13_hv_nmos w=2u l=0.6u  $ with XM31, passes the whole 0.4 to 1.6 V range
 XM31 inverting WRB IN VDD sg13_hv_pmos w=4u l=0.5u  $ twice XM30 for a flat on-resistance
-XM32 inverting RD OUT VSS sg13_hv_nmos w=2u l=0.6u  $ as XM30
-XM33 inverting RDB OUT VDD sg13_hv_pmos w=4u l=0.5u  $ as XM31
+XM32 inverting late OUT VSS sg13_hv_nmos w=2u l=0.6u  $ as XM30
+XM33 inverting lateb OUT VDD sg13_hv_pmos w=4u l=0.5u  $ as XM31
 
 * hold switch, guarded by OUT in read
 * The PMOS is off for holds below about 1.1 V, so each half gets its own half-size dummy on the hold. The

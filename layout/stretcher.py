@@ -422,9 +422,9 @@ def build(path):
     order = ["XM13", "XM13", "XM13", "XM12", "XM22", "XM12", "XM13", "XM13", "XM13"]
     reference = group(["XM27", "XM28"], 1)
     row_f = [dummy("pmos", 2, 1, "VDD")] + interleave(pullup, order) + [dummy("pmos", 2, 1, "VDD")] + \
-        fingers("XM14") + fingers("XM17") + fingers("XM18") + \
+        fingers("XM14") + \
         [dummy("pmos", 4, 8, "VDD")] + interleave(reference, ["XM27", "XM27", "XM28", "XM27", "XM27"]) + \
-        [dummy("pmos", 4, 8, "VDD")] + fingers("XM29")
+        [dummy("pmos", 4, 8, "VDD")] + fingers("XM29") + fingers("XM48")
 
     # PMOS switches, the hold side first
     row_g = []
