@@ -8,8 +8,12 @@ import numpy as np
 from traces import TraceError, fail, logic_intervals, read_trace, run_folder, value_at
 
 
-def held_errors(trace, sample_delay=0.8e-6):
-    """Per pulse: worst error over the VALID window and error at the sample point, in volts."""
+def held_errors(trace, sample_delay=0.8e-6, write_span=0.7e-6):
+    """Per pulse: worst error over the VALID window and error at the sample point, in volts.
+
+    The peak is taken over the write and gap before each read (write_span), because the tail of a large
+    pulse before them can stand higher than the peak of a small pulse that follows it.
+    """
     time = trace["time"]
     reads = logic_intervals(time, trace["rd_logic"])
     windows = logic_intervals(time, trace["valid"])
@@ -22,7 +26,7 @@ def held_errors(trace, sample_delay=0.8e-6):
         if not starts:
             raise TraceError(f"VALID at {valid_start:.4g} s lies outside every read")
         read_start = starts[0]
-        before = (time >= previous_end) & (time <= read_start)
+        before = (time >= max(previous_end, read_start - write_span)) & (time <= read_start)
         if not np.any(before):
             raise TraceError(f"no input samples before the read at {read_start:.4g} s")
         peak = np.max(trace["st_in"][before])
@@ -40,10 +44,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("trace", nargs="?", default=os.path.join(run_folder(), "held_trace.txt"))
     parser.add_argument("--sample-delay", type=float, default=0.8e-6)
+    parser.add_argument("--write-span", type=float, default=0.7e-6)
     arguments = parser.parse_args()
     try:
         trace = read_trace(arguments.trace, ["time", "st_in", "out", "valid", "rd_logic"])
-        results = held_errors(trace, arguments.sample_delay)
+        results = held_errors(trace, arguments.sample_delay, arguments.write_span)
     except TraceError as error:
         fail(str(error))
     for number, (peak, worst, sample) in enumerate(results, start=1):

@@ -88,6 +88,18 @@ def test_sample_point_is_late_in_read():
     assert results[0][1] == pytest.approx(0.010, abs=1e-6)
 
 
+def test_tail_of_earlier_pulse_before_write_is_ignored():
+    trace = synthetic([0.001, -0.002])
+    tail = (trace["time"] > 2.1e-6) & (trace["time"] < 3.25e-6)
+    trace["st_in"][tail] = 1.9
+    results = held_errors(trace)
+    assert results[1][0] == pytest.approx(1.54, abs=1e-4)
+    assert results[1][2] == pytest.approx(-0.002, abs=1e-6)
+    tail = (trace["time"] > 3.5e-6) & (trace["time"] < 3.6e-6)
+    trace["st_in"][tail] = 1.9
+    assert held_errors(trace)[1][0] == pytest.approx(1.9, abs=1e-6)
+
+
 def test_missing_file_fails(tmp_path):
     result = run(str(tmp_path / "absent.txt"))
     assert result.returncode != 0
