@@ -41,6 +41,7 @@ DEVICES = {
     "XM27": ("p", "turned turned VDD VDD", 4, 8, 4, 4),
     "XM28": ("p", "up turned VDD VDD", 4, 8, 1, 1),
     "XM29": ("p", "DRIVE RDB up VDD", 1, 0.5, 1, 1),
+    "XM48": ("p", "OUT RD up VDD", 1, 0.5, 1, 1),
     "XM30": ("n", "inverting WR IN VSS", 2, 0.6, 1, 1),
     "XM31": ("p", "inverting WRB IN VDD", 4, 0.5, 1, 1),
     "XM32": ("n", "inverting late OUT VSS", 2, 0.6, 1, 1),
@@ -87,7 +88,7 @@ ROWS = [
     {"centre": None, "groups": [
         {"kind": "n", "rotate": True, "dummy": (1, 8), "items": "T D XM40 XM21 XM40 XM26 XM40 D T"},
         {"kind": "n", "items": "T XM19 XM25 XM44 XM46 T"},
-        {"kind": "p", "body": "VDD", "items": "T XM14 XM14 XM29 XM45 XM47 T"}]},
+        {"kind": "p", "body": "VDD", "items": "T XM14 XM14 XM29 XM48 XM45 XM47 T"}]},
     {"centre": None, "groups": [
         {"kind": "p", "body": "VDD", "dummy": (4, 8), "items": "T D XM27 XM27 T XM28 T XM27 XM27 D T"},
         {"kind": "p", "body": "charge", "items": "T XM41 T"}]},
