@@ -176,7 +176,7 @@ def families(slow_loops, fast_loops):
     result.append(("fast", parts, loops))
 
     parts, loops = [], {}
-    for current in ("1u", "10u", "18u"):
+    for current in ("1u", "10u", "18u", "22u"):
         prefix = f"w{current[:-1]}"
         parts.append(stretcher_loop(prefix, current))
         loops[f"write_{current}"] = (f"v({prefix}_hold)", f"v({prefix}_sense)", -1)
