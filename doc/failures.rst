@@ -188,3 +188,25 @@ The synchroniser's first stage sampled on the falling edge and its second on the
 outputs are registered from the next state, so a trigger that just missed a falling edge waited 2.5 periods. The
 stages now sample on the rising and then the falling edge, each still with half a period to resolve, and the
 state register takes the trigger at the next rising edge. The channel bench gives 0.124 us at typ.
+
+Long wires on the read loop's low-current nodes
+-----------------------------------------------
+The first drawn core sent every net that spans rows to a trunk on the far left, which left about 109 fF on the
+pull-up node, 44 fF on copy, 64 fF on turned, 47 fF on up and 39 fF on down. The read stage runs at a fraction of a
+microampere, so those tens of femtofarads moved its second pole close to the read loop's crossover. On the
+extracted core the droop bench read 0.73 mV at fast_hot and 85 C against 0.06 mV on the schematic, because the
+read loop was still settling 1 us into the read, and the held error at typ over 20 seeds was 11.4 to 15.1 mV.
+Each such net's vertical trunk now sits in the middle of its own devices, and the rows were reordered. The same
+benches then gave 0.089 mV and 2.28 to 5.17 mV (extracted, before the last stretcher changes).
+
+Hold and drive capacitors coupled
+---------------------------------
+With the top plates of the hold and drive capacitors 3 um apart, the extraction showed 1.8 fF between HOLD and
+DRIVE. The gap is now 6 um with a grounded TopMetal1 strip between the plates, and the coupling is 0.007 fF.
+
+Extracted read loop had no operating point
+------------------------------------------
+With an earlier extracted core the stability bench found no DC operating point for the read loop, fell back to a
+transient one with OUT at 0.67 V instead of 1.0 V, and printed ``fail`` for its margin. The operating point was
+fragile, not the layout wrong. The read stage's standing current was raised to 1.2 uA with the stretcher's
+balance change, and the loop now converges with 49 degrees at typ.
