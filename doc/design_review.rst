@@ -36,7 +36,7 @@ First review
      - Blocks held_error, linearity
      - The output buffer is a unity-gain follower amplifier with a class A output inside the read loop. No source
        follower sits in the signal path.
-     - held (95% and 100% pulses), linearity.
+     - held (100% pulse), linearity (95% pulse).
    * - R4
      - A grounded biquad capacitor switched at its low-impedance side never trims, so Q moves and the trimmed
        peaking time stays 5 to 6% off. The corners fell on codes 0 and 7.
@@ -257,3 +257,65 @@ specification, before it was built. The reviewer worked by hand.
      - Cosmetic
      - Stated in the datasheet.
      - None. The benches start from the operating point.
+
+Review of the stretcher's write balance
+---------------------------------------
+
+The held error at fast_hot was systematic, because the write loop stopped at zero pull-up current while read
+balanced at 0.6 uA, and the pull-up node's step between the two grew with the bias current. The write now stops
+at the same standing current that read uses. That change of the plan went to a reviewer who had no part in it,
+with the specification, before it was built. The reviewer worked by hand and found no fault that blocks a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - A write-loop stability check at the standing current has no loop to measure, because the one-way diode
+       then carries only leakage. Below about 0.17 uA of excess current the margin falls under 45 degrees, and a
+       5% pulse forms its held value there.
+     - Degrades margin
+     - No stability point at the standing current. The held bench has a 5% pulse, which is the real check of
+       where the write stops.
+     - held (5% pulse) at every corner and 20 seeds.
+   * - X2
+     - The full-scale slewing current is 21 to 22 uA at fast_hot, above the 18 uA point of the stability bench.
+     - Cosmetic
+     - The write loop is also broken at 22 uA.
+     - stability (write_22u) at every corner.
+   * - X3
+     - The one-way diode's source junction conducts at 0.79 to 0.93 V over temperature, not 0.7 V, and its
+       parasitic PNP returns emitter current to the charge node in simulation.
+     - Cosmetic
+     - A substrate ring surrounds the diode's well in the layout.
+     - held at slow_cold (100% pulse).
+   * - X4
+     - The added supply current is 2.55 uA at typ, not 1.8 uA.
+     - Cosmetic
+     - Figure corrected.
+     - power.
+   * - X5
+     - The held bench dropped its 95% pulse while the table of the first review still named it.
+     - Cosmetic
+     - R3 now points at the 95% pulse of the linearity bench and the 100% pulse of the held bench.
+     - linearity, held.
+   * - X6
+     - The budget's read-settling row refers to a sample point that is no longer judged. The held error is
+       taken over the whole VALID window, which opens 0.4 us into the read.
+     - Cosmetic
+     - The row is restated at VALID's rise, 0.8 mV at slow_cold.
+     - held (worst error over VALID).
+
+Crossings
+---------
+
+Each block's shortest bench ran once at five crossings of the specification's ranges, outside CI: ss at 3.0 V and
+-40 C with typical passives, ff at 3.0 V and 85 C, tt at 3.0 V and 85 C, ss devices with the fast passives, and ff
+devices with the slow passives. Every judged row was met at every crossing, so no block needed mending and no
+crossing became a row of its own. The table and the printed figures are in doc/crossings.rst, and
+``make crossings`` writes it again.
