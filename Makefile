@@ -19,7 +19,7 @@ $(BUILD)/sim/sequencer.vvp: rtl/sequencer.sv
 # Stretcher core, drawn from the kit's PCells with KLayout's Python module
 layout: $(BUILD)/gds/stretcher.gds
 
-$(BUILD)/gds/stretcher.gds: layout/stretcher.py
+$(BUILD)/gds/stretcher.gds: layout/stretcher.py circuit/stretcher.spice
 	$(PYTHON_EXE) layout/stretcher.py $@
 
 layout-png: layout

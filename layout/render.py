@@ -1,37 +1,23 @@
-"""PNG of a GDS in the kit's layer colours."""
+"""Picture of a GDS with the kit's layer colours: render.py GDS PNG [WIDTH HEIGHT]."""
 
-import argparse
 import os
+import sys
 
 import klayout.lay as lay
 
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                          "sg13g2.lyp")
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=600)
-    arguments = parser.parse_args()
-
+    gds, png = sys.argv[1], sys.argv[2]
+    width, height = (int(value) for value in sys.argv[3:5]) if len(sys.argv) > 4 else (900, 1000)
     view = lay.LayoutView()
-    view.load_layout(arguments.gds, True)
-    view.load_layer_props(LAYER_PROPERTIES)
+    view.load_layout(gds, True)
+    view.load_layer_props(PROPERTIES)
     view.max_hier()
     view.zoom_fit()
-    # Hide the markers and text layers that cover the devices
-    hidden = {"ThickGateOx", "HeatTrans", "TEXT", "Substrate", "nBuLay"}
-    iterator = view.begin_layers()
-    while not iterator.at_end():
-        node = iterator.current()
-        if node.source_name.split(".")[0] in hidden or "text" in node.name.lower():
-            node.visible = False
-        iterator.next()
-    box = view.active_cellview().cell.bbox()
-    height = int(arguments.width * box.height() / box.width())
-    view.save_image(arguments.png, arguments.width, height)
-    print(f"wrote {arguments.png}")
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":

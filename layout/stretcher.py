@@ -1,527 +1,496 @@
-"""Stretcher core layout: kit PCells in rows, each row wired through a channel of tracks above it."""
+"""Stretcher core layout: places IHP SG13G2 PCells in rows and draws the wires between them."""
 
-import argparse
 import os
 import sys
 
-PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python")]
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path.insert(0, PDK)
+sys.path.insert(0, os.path.join(PDK, "pycell4klayout-api", "source", "python"))
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-# Devices of circuit/stretcher.spice: kind, drain gate source body, w and l in um, m, and the number of
-# equal fingers that the device is drawn as. Each finger is one instance in the floorplan below.
-DEVICES = {
-    "XM1": ("p", "first SENSE tail tail", 8, 0.5, 1, 2),
-    "XM2": ("p", "second inverting tail tail", 8, 0.5, 1, 2),
-    "XM3": ("p", "tail VBP VDD VDD", 4, 2, 2, 2),
-    "XM4": ("n", "first first VSS VSS", 6, 2, 1, 2),
-    "XM5": ("n", "second second VSS VSS", 6, 2, 1, 2),
-    "XM6": ("n", "pullup first VSS VSS", 6, 2, 1, 2),
-    "XM7": ("n", "turn second VSS VSS", 6, 2, 1, 2),
-    "XM8": ("p", "turn turn VDD VDD", 16, 2, 1, 2),
-    "XM9": ("p", "pullup turn VDD VDD", 16, 2, 1, 2),
-    "XM10": ("p", "pulldown turn VDD VDD", 16, 2, 1, 2),
-    "XM11": ("n", "pulldown first VSS VSS", 6, 2, 1, 2),
-    "XM21": ("n", "pullup VBN VSS VSS", 1, 8, 1, 1),
-    "XM12": ("p", "pullup pullup VDD VDD", 2, 1, 2, 2),
-    "XM13": ("p", "lift pullup source VDD", 2, 1, 6, 6),
-    "XM14": ("p", "source late VDD VDD", 8, 0.5, 1, 2),
-    "XM40": ("n", "lift VBN VSS VSS", 1, 8, 3, 3),
-    "XM41": ("p", "charge charge lift charge", 2, 0.5, 1, 1),
-    "XM15": ("n", "pulldown pulldown VSS VSS", 1, 1, 1, 1),
-    "XM16": ("n", "charge pulldown VSS VSS", 4, 1, 1, 4),
-    "XM19": ("n", "pulldown TRKB VSS VSS", 1, 0.6, 1, 1),
-    "XM22": ("p", "copy pullup VDD VDD", 1, 1, 1, 1),
-    "XM23": ("n", "copy copy VSS VSS", 4, 4, 1, 2),
-    "XM24": ("n", "DRIVE copy down VSS", 4, 4, 1, 2),
-    "XM25": ("n", "down RD VSS VSS", 1, 0.6, 1, 1),
-    "XM26": ("n", "turned VBN VSS VSS", 1, 8, 1, 1),
-    "XM27": ("p", "turned turned VDD VDD", 4, 8, 4, 4),
-    "XM28": ("p", "up turned VDD VDD", 4, 8, 1, 1),
-    "XM29": ("p", "DRIVE RDB up VDD", 1, 0.5, 1, 1),
-    "XM48": ("p", "OUT RD up VDD", 1, 0.5, 1, 1),
-    "XM30": ("n", "inverting WR IN VSS", 2, 0.6, 1, 1),
-    "XM31": ("p", "inverting WRB IN VDD", 4, 0.5, 1, 1),
-    "XM32": ("n", "inverting late OUT VSS", 2, 0.6, 1, 1),
-    "XM33": ("p", "inverting lateb OUT VDD", 4, 0.5, 1, 1),
-    "XM34": ("n", "HOLD WR charge VSS", 2, 0.6, 1, 1),
-    "XM35": ("p", "HOLD WRB charge VDD", 2, 0.6, 1, 1),
-    "XM36": ("n", "charge RD OUT VSS", 1, 0.6, 1, 1),
-    "XM37": ("p", "charge RDB OUT VDD", 1, 0.5, 1, 1),
-    "XM42": ("n", "HOLD late HOLD VSS", 1, 0.6, 1, 1),
-    "XM43": ("p", "HOLD lateb HOLD VDD", 1, 0.6, 1, 1),
-    "XM44": ("n", "late WR VSS VSS", 4, 0.6, 1, 1),
-    "XM45": ("p", "late WR VDD VDD", 1, 4, 1, 1),
-    "XM46": ("n", "lateb late VSS VSS", 1, 0.6, 1, 1),
-    "XM47": ("p", "lateb late VDD VDD", 2, 0.5, 1, 1),
-    "XM38": ("p", "DRIVE late charge VDD", 1, 0.5, 1, 1),
-    "XM39": ("n", "DRIVE lateb charge VSS", 1, 0.6, 1, 1),
-}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "circuit", "stretcher.spice")
 
-# Capacitors: top plate, bottom plate, side in um
-CAPACITORS = {"XC1": ("HOLD", "VSS", 36.5), "XC2": ("DRIVE", "VSS", 36.5)}
-
-PORTS = "IN HOLD SENSE DRIVE OUT TRK WR RD TRKB WRB RDB VBN VBP VDD VSS".split()
-
-# Floorplan, bottom row first. Items: a device name (its next finger), T a tap, D a dummy of the group's
-# dummy size with every terminal on the body net. A ring group sits in a tap ring of its body and a
-# substrate ring. Nets in "down" leave the row downwards to a channel of their own, shielded by VSS.
-ROWS = [
-    {"down": ["HOLD"], "centre": None, "groups": [
-        {"kind": "n", "items": "T XM39 XM36 XM34 XM42 T"},
-        {"kind": "p", "body": "VDD", "items": "T XM43 XM35 XM37 XM38 T"}]},
-    {"shielded": ["SENSE"], "centre": 2, "groups": [
-        {"kind": "n", "items": "T XM30 XM32 T"},
-        {"kind": "p", "body": "VDD", "items": "T XM31 XM33 T"},
-        {"kind": "p", "body": "tail", "ring": True, "dummy": (4, 0.5), "items": "D XM1 XM2 XM2 XM1 D"},
-        {"kind": "p", "body": "VDD", "items": "T XM3 XM3 T"}]},
-    {"centre": 0, "groups": [
-        {"kind": "n", "dummy": (3, 2), "items": "T D XM4 XM5 XM6 XM7 XM11 T XM11 XM7 XM6 XM5 XM4 D T"}]},
-    {"centre": None, "groups": [
-        {"kind": "p", "body": "VDD", "dummy": (8, 2), "items": "T D XM8 XM9 XM10 XM10 XM9 XM8 D T"},
-        {"kind": "n", "dummy": (2, 4), "items": "T D XM23 XM24 XM24 XM23 D T"}]},
-    {"centre": None, "groups": [
-        {"kind": "p", "body": "VDD", "dummy": (2, 1), "items": "T D XM13 XM13 XM13 XM12 XM22 XM12 XM13 XM13 XM13 D T"},
-        {"kind": "n", "dummy": (1, 1), "items": "T D XM16 XM16 XM15 XM16 XM16 D T"}]},
-    {"centre": None, "groups": [
-        {"kind": "n", "rotate": True, "dummy": (1, 8), "items": "T D XM40 XM21 XM40 XM26 XM40 D T"},
-        {"kind": "n", "items": "T XM19 XM25 XM44 XM46 T"},
-        {"kind": "p", "body": "VDD", "items": "T XM14 XM14 XM29 XM48 XM45 XM47 T"}]},
-    {"centre": None, "groups": [
-        {"kind": "p", "body": "VDD", "dummy": (4, 8), "items": "T D XM27 XM27 T XM28 T XM27 XM27 D T"},
-        {"kind": "p", "body": "charge", "items": "T XM41 T"}]},
-]
-
-# Nets whose trunks run on the left of the rows
-LEFT_TRUNKS = "VDD VSS VBN VBP TRKB WR WRB RD RDB late lateb".split()
-
-# Track order in every channel, bottom up: the inputs and the hold side first, the phase lines last
-NET_ORDER = ("SENSE HOLD tail first second inverting IN OUT charge lift source pullup pulldown turn copy "
-             "turned up down DRIVE VBN VBP late lateb TRKB WR WRB RD RDB VDD VSS").split()
-
-# Layers
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
 }
-PIN_PURPOSE, TEXT_PURPOSE = 2, 25
 
-# Rules used for drawing, in um
-GAP = 0.6            # between the active areas of neighbouring fingers
-GROUP_GAP = 3.5      # between groups, wells of different nets included
-RING = 3.5           # from a ring group's edge to its fingers
-WELL = 0.62          # NWell beyond thick-oxide p+ active
-PITCH = 0.6          # channel and trunk pitch
-TRACK = 0.3          # width of channel tracks and trunks
-SPUR = 0.2           # width of Metal2 spurs
-MARGIN = 1.0         # between a row and its channels
-CAP_GAP = 6.0        # between the two capacitors, room for a grounded TopMetal1 shield
+# Geometry in nm
+VIA = 190            # Via1 to Via3 size
+PAD = 290            # metal pad around a via
+TRACK = 300          # channel track width
+PITCH = 800          # channel track pitch
+DROP = 290           # vertical Metal3 width
+COLUMN_PITCH = 1000  # Metal4 column pitch
+GAP = 1000           # Activ to Activ inside a row
+TAP = 1000           # tap strip width
 
 
 def um(value):
     return int(round(value * 1000))
 
 
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
+def parse_schematic(path):
+    """Transistors and capacitors of the stretcher subcircuit, with their nets and sizes."""
+    devices = {}
+    ports = []
+    for line in open(path):
+        line = line.split("$")[0].strip()
+        if line.startswith(".subckt"):
+            ports = line.split()[2:]
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        name = fields[0]
+        params = dict(field.split("=") for field in fields if "=" in field)
+        nets = [field for field in fields[1:] if "=" not in field]
+        if nets[-1].startswith("sg13_hv"):
+            drain, gate, source, bulk, model = nets
+            devices[name] = {"kind": "pmos" if "pmos" in model else "nmos", "d": drain, "g": gate, "s": source,
+                             "b": bulk, "w": float(params["w"].rstrip("u")), "l": float(params["l"].rstrip("u")),
+                             "m": int(params.get("m", 1))}
+        elif nets[-1] == "cap_cmim":
+            devices[name] = {"kind": "cap", "top": nets[0], "bottom": nets[1],
+                             "w": float(params["w"].rstrip("u")), "l": float(params["l"].rstrip("u"))}
+    return ports, devices
 
 
-class Drawing:
+class Layout:
     def __init__(self):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("stretcher")
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.pcells = {}
+        self.cells = {}
 
-    def box(self, cell, layer, left, bottom, right, top):
-        cell.shapes(self.index[layer]).insert(db.Box(um(left), um(bottom), um(right), um(top)))
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.index[layer]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def pcell(self, name, **parameters):
-        key = (name, tuple(sorted(parameters.items())))
-        if key not in self.pcells:
-            cell = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in parameters.items()})
-            if cell is None:
-                raise SystemExit(f"no PCell {name} in SG13_dev")
-            self.pcells[key] = cell
-        return self.pcells[key]
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
-    def place(self, cell, child, x, y, rotate=False):
-        rotation = 1 if rotate else 0
-        cell.insert(db.CellInstArray(child.cell_index(), db.Trans(rotation, False, um(x), um(y))))
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
 
-    def via(self, cell, lower, x, y):
-        """One cut from Metal{lower} to the metal above, with end caps on both metals."""
-        cut = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4"}[lower]
-        self.box(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        for metal in (lower, lower + 1):
-            # Metal2 runs vertically in spurs as wide as the cut, so its end caps are above and below
-            half_width = 0.1 if metal == 2 else 0.145
-            self.box(cell, f"Metal{metal}", x - half_width, y - 0.145, x + half_width, y + 0.145)
+    def place(self, cell, x, y):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
 
-    def label(self, layer, net, x, y):
-        number = LAYERS[layer][0]
-        pin = self.layout.layer(number, PIN_PURPOSE)
-        text = self.layout.layer(number, TEXT_PURPOSE)
-        self.top.shapes(pin).insert(db.Box(um(x - 0.15), um(y - 0.15), um(x + 0.15), um(y + 0.15)))
-        self.top.shapes(text).insert(db.Text(net, db.Trans(um(x), um(y))))
+    def shapes_of(self, cell, layer):
+        boxes = []
+        iterator = cell.begin_shapes_rec(self.index[layer])
+        while not iterator.at_end():
+            boxes.append(iterator.shape().bbox().transformed(iterator.trans()))
+            iterator.next()
+        return boxes
+
+    def stack(self, x, y, low, high):
+        """Vias and pads from metal `low` up to metal `high` (1 to 5) at one point."""
+        for level in range(low, high + 1):
+            tall = 340 if level == 1 else 520
+            self.box(f"Metal{level}", x - PAD // 2, y - tall // 2, x + PAD // 2, y + tall // 2)
+            if level < high:
+                self.square(f"Via{level}", x, y, VIA)
+
+    def label(self, metal, x, y, text, size=PAD):
+        self.square(f"{metal}.pin", x, y, size)
+        self.top.shapes(self.index[f"{metal}.text"]).insert(db.Text(text, db.Trans(x, y)))
+
+
+class Unit:
+    """One transistor finger drawn by the kit's PCell, with its three terminals brought out."""
+
+    def __init__(self, name, kind, w, l, d, g, s, b):
+        self.name, self.kind, self.w, self.l = name, kind, w, l
+        self.nets = {"d": d, "g": g, "s": s, "b": b}
+
+    def build(self, drawing):
+        cell = drawing.pcell("pmosHV" if self.kind == "pmos" else "nmosHV",
+                             {"w": f"{self.w}u", "l": f"{self.l}u", "ng": "1"})
+        stripes = sorted(drawing.shapes_of(cell, "Metal1"), key=lambda box: box.left)
+        gate = drawing.shapes_of(cell, "GatPoly")[0]
+        active = db.Box()
+        for box in drawing.shapes_of(cell, "Activ"):
+            active += box
+        self.cell, self.stripes, self.gate, self.active = cell, stripes, gate, active
+        self.width = active.width()
+        self.height = active.height()
+
+    def draw(self, drawing, x, y):
+        """Places the finger with its Activ corner at (x, y); returns the terminal points to route."""
+        drawing.place(self.cell, x - self.active.left, y - self.active.bottom)
+        dx, dy = x - self.active.left, y - self.active.bottom
+        points = []
+
+        # source and drain up from the stripe tops
+        for stripe, terminal in zip(self.stripes, ("s", "d")):
+            cx = dx + stripe.center().x
+            cy = dy + stripe.top - PAD // 2 - 40
+            drawing.box("Metal1", cx - PAD // 2, cy - PAD // 2, cx + PAD // 2, dy + stripe.top)
+            drawing.stack(cx, cy, 1, 3)
+            points.append((terminal, self.nets[terminal], cx, cy, "up"))
+
+        # gate down through a poly pad below the finger
+        gx0, gx1 = dx + self.gate.left, dx + self.gate.right
+        gc = (gx0 + gx1) // 2
+        half = max(150, (gx1 - gx0) // 2)
+        bottom = dy + self.gate.bottom
+        drawing.box("GatPoly", gx0, bottom - 450, gx1, bottom + 10)
+        drawing.box("GatPoly", gc - half, bottom - 760, gc + half, bottom - 440)
+        cy = bottom - 600
+        drawing.square("Cont", gc, cy, 160)
+        drawing.stack(gc, cy, 1, 3)
+        points.append(("g", self.nets["g"], gc, cy, "down"))
+        return points
+
+
+def units_of(devices, name, count, prefix=None):
+    device = devices[name]
+    fingers = device["m"] * count
+    width = device["w"] / count
+    return [Unit(f"{prefix or name}_{index}", device["kind"], round(width, 3), device["l"],
+                 device["d"], device["g"], device["s"], device["b"]) for index in range(fingers)]
+
+
+def dummy(kind, w, l, net):
+    return Unit("dummy", kind, w, l, net, net, net, net)
+
+
+def interleave(groups, order):
+    """Fingers in the order of the letters in `order`, one from its group for each letter."""
+    queues = {key: list(units) for key, units in groups.items()}
+    return [queues[key].pop(0) for key in order]
 
 
 class Row:
-    """One row of groups drawn in its own cell, with each terminal's position and net."""
+    """Fingers side by side, a gate channel below them and a source-drain channel above."""
 
-    def __init__(self, drawing, number, spec, fingers):
-        self.drawing = drawing
-        self.spec = spec
-        self.cell = drawing.layout.create_cell(f"row{number}")
-        self.terminals = []          # (net, x, y, direction)
-        self.down = set(spec.get("down", []))
-        x = 0.0
-        self.groups = []
-        for group in spec["groups"]:
-            left = x
-            x = self.draw_group(group, x, fingers)
-            self.groups.append((left, x))
-            x += GROUP_GAP
-        self.width = x - GROUP_GAP
+    def __init__(self, name, kind, units, well=None, tap=None, x0=0, rings=False):
+        self.name, self.kind, self.units, self.x0, self.rings = name, kind, units, x0, rings
+        self.margin = 4000 if rings else 0
+        self.well = well or ("VDD" if kind == "pmos" else None)
+        self.tap = tap or (self.well if kind == "pmos" else "VSS")
 
-    def terminal(self, net, x, y, down_allowed=True):
-        direction = -1 if (net in self.down and down_allowed) else 1
-        self.terminals.append((net, snap(x), snap(y), direction))
+    def nets(self, side):
+        found = []
+        for unit in self.units:
+            terminals = ["g"] if side == "down" else ["s", "d"]
+            for terminal in terminals:
+                if unit.nets[terminal] not in found:
+                    found.append(unit.nets[terminal])
+        if side == "up":
+            for net in [self.tap] + (["VSS"] if self.rings else []):
+                if net not in found:
+                    found.append(net)
+        return found
 
-    def draw_group(self, group, x, fingers):
+
+class Core:
+    def __init__(self, ports, devices):
+        self.ports, self.devices = ports, devices
+        self.drawing = Layout()
+        self.tracks = {}      # (channel, net) -> (y, x_min, x_max)
+        self.channels = []    # names in order
+        self.order = {}       # channel -> net order
+        self.fixed = {}       # net -> column x chosen by hand
+        self.row_end = {}     # channel -> right end of its row
+
+    def track(self, channel, net, x):
+        y, low, high = self.tracks[(channel, net)]
+        self.tracks[(channel, net)] = (y, min(low, x), max(high, x))
+
+    def build_row(self, row, y):
+        """Draws one row from height y upward; returns the height of its top."""
         drawing = self.drawing
-        cell = self.cell
-        kind = group["kind"]
-        body = group.get("body", "VSS")
-        rotate = group.get("rotate", False)
-        ring = group.get("ring", False)
-        start = x
-        if ring:
-            x += RING
-        device_runs = []
-        heights = []
-        for item in group["items"].split():
-            if item == "T":
-                tap = drawing.pcell("ntap1" if kind == "p" else "ptap1", w="1u", l="1u")
-                x += 0.3
-                drawing.place(cell, tap, x, 0)
-                self.terminal(body, x + 0.5, 0.5, down_allowed=False)
-                x += 1.0 + 0.9
-                continue
-            if item == "D":
-                w, l = group["dummy"]
-                nets = [body] * 4
-            else:
-                device_kind, nets, w, l, m, count = DEVICES[item]
-                nets = nets.split()
-                if device_kind != kind or nets[3] != body:
-                    raise SystemExit(f"{item} is not a {kind} device on {body}")
-                fingers[item] = fingers.get(item, 0) + 1
-                w = w * m / count
-            x = self.draw_device(kind, nets, w, l, x, rotate, device_runs, heights)
-            x += GAP
-        x -= GAP
-        top = max(heights)
-        if kind == "p":
-            # One implant over each run of p fingers, including the gate contacts above them
-            for left, right in device_runs:
-                drawing.box(cell, "pSD", left - 0.18, -0.4, right + 0.18, top + 0.3)
-        if ring:
-            self.draw_rings(body, start + RING - 1.0, -1.0, x + 1.0, top + 1.5)
-            x += RING
-        elif kind == "p":
-            left = start + 0.3 if group["items"].startswith("T") else start
-            drawing.box(cell, "NWell", left - WELL, -WELL, x + WELL, top + WELL)
-        return x
+        for unit in row.units:
+            unit.build(drawing)
+        height = max(unit.height for unit in row.units)
 
-    def draw_device(self, kind, nets, w, l, x, rotate, device_runs, heights):
-        drawing = self.drawing
-        cell = self.cell
-        drain, gate, source = nets[0], nets[1], nets[2]
-        device = drawing.pcell("pmosHV" if kind == "p" else "nmosHV", w=f"{w:g}u", l=f"{l:g}u", ng="1")
-        length = l + 0.68
-        if rotate:
-            drawing.place(cell, device, x + w, 0, rotate=True)
-            # Source strip at the bottom, drain strip at the top, gate contact on the right
-            drawing.box(cell, "Metal1", x + 0.055, 0.005, x + 0.345, 0.295)
-            self.terminal(source, x + 0.2, 0.15)
-            drawing.box(cell, "Metal1", x + w - 0.345, length - 0.295, x + w - 0.055, length - 0.005)
-            self.terminal(drain, x + w - 0.2, length - 0.15)
-            middle = 0.34 + l / 2
-            drawing.box(cell, "GatPoly", x + w, middle - 0.15, x + w + 0.53, middle + 0.15)
-            drawing.box(cell, "Cont", x + w + 0.30, middle - 0.08, x + w + 0.46, middle + 0.08)
-            drawing.box(cell, "Metal1", x + w + 0.225, middle - 0.155, x + w + 0.535, middle + 0.155)
-            self.terminal(gate, x + w + 0.38, middle)
-            device_runs.append((x, x + w))
-            heights.append(length)
-            return x + w + 0.53
-        drawing.place(cell, device, x, 0)
-        # Source strip on the left, drain strip on the right, gate contact above
-        for net, centre in ((source, x + 0.15), (drain, x + length - 0.15)):
-            if net in self.down:
-                drawing.box(cell, "Metal1", centre - 0.145, 0.05, centre + 0.145, 0.44)
-                self.terminal(net, centre, 0.245)
-            else:
-                drawing.box(cell, "Metal1", centre - 0.145, w - 0.44, centre + 0.145, w - 0.05)
-                self.terminal(net, centre, w - 0.245)
-        centre = x + length / 2
-        half = max(l / 2, 0.15)
-        drawing.box(cell, "GatPoly", centre - half, w, centre + half, w + 0.53)
-        drawing.box(cell, "Cont", centre - 0.08, w + 0.30, centre + 0.08, w + 0.46)
-        drawing.box(cell, "Metal1", centre - 0.155, w + 0.225, centre + 0.155, w + 0.535)
-        self.terminal(gate, centre, w + 0.38)
-        if device_runs and abs(device_runs[-1][1] + GAP - x) < 1e-6:
-            device_runs[-1] = (device_runs[-1][0], x + length)
+        # gate channel
+        gate_nets = self.order.get(row.name + ".g") or row.nets("down")
+        channel = row.name + ".g"
+        self.channels.append(channel)
+        for index, net in enumerate(gate_nets):
+            self.tracks[(channel, net)] = (y + 600 + index * PITCH, 10 ** 9, -10 ** 9)
+        active_y = y + 600 + len(gate_nets) * PITCH + 1200 + row.margin
+
+        # fingers
+        x = row.x0
+        points = []
+        for unit in row.units:
+            points += [(channel if side == "down" else row.name + ".sd", net, px, py, side)
+                       for _, net, px, py, side in unit.draw(drawing, x, active_y)]
+            unit.x = x
+            x += unit.width + GAP
+        row.x1 = x - GAP
+        self.row_end[row.name + ".g"] = self.row_end[row.name + ".sd"] = row.x1
+        top = active_y + height
+
+        # well, thick oxide and tap strip, or guard rings
+        tap_y = top + 900 + row.margin
+        if row.rings:
+            inner = db.Box(row.x0 - 1000, active_y - 1600, row.x1 + 1000, top + 700)
+            well = self.ring(inner, TAP, "n", row.tap)
+            drawing.box("NWell", well.left - 620, well.bottom - 620, well.right + 620, well.top + 620)
+            guard = self.ring(well.enlarged(1500, 1500), TAP, "p", "VSS")
+            drawing.box("ThickGateOx", guard.left - 620, guard.bottom - 620, guard.right + 620, guard.top + 620)
+            for box, net in ((well, row.tap), (guard, "VSS")):
+                ring_x = box.left + TAP // 2 + 200 if net == "VSS" else box.left + TAP // 2
+                drawing.stack(ring_x, box.top - TAP // 2, 1, 3)
+                points.append((row.name + ".sd", net, ring_x, box.top - TAP // 2, "up"))
+        elif row.kind == "pmos":
+            drawing.box("NWell", row.x0 - 2120, active_y - 620, row.x1 + 620, tap_y + TAP + 620)
+            drawing.box("Activ", row.x0 - 1500, tap_y, row.x1, tap_y + TAP)
         else:
-            device_runs.append((x, x + length))
-        heights.append(w + 0.53)
-        return x + length
+            drawing.box("Activ", row.x0 - 1500, tap_y, row.x1, tap_y + TAP)
+            drawing.box("pSD", row.x0 - 1530, tap_y - 30, row.x1 + 30, tap_y + TAP + 30)
+        if not row.rings:
+            drawing.box("ThickGateOx", row.x0 - 2120, active_y - 620, row.x1 + 620, tap_y + TAP + 620)
+            drawing.box("Metal1", row.x0 - 1500, tap_y + 80, row.x1, tap_y + TAP - 80)
+            for cx in range(row.x0 - 1200, row.x1 - 200, 700):
+                drawing.square("Cont", cx, tap_y + TAP // 2, 160)
+            tap_x = row.x0 - 1000
+            drawing.stack(tap_x, tap_y + TAP // 2, 1, 3)
+            points.append((row.name + ".sd", row.tap, tap_x, tap_y + TAP // 2, "up"))
 
-    def draw_rings(self, body, left, bottom, right, top):
-        """Tap ring of the well's own net inside the well, substrate ring outside it."""
-        drawing = self.drawing
-        inner = (left - 0.5, bottom - 0.5, right + 0.5, top + 0.5)
-        self.ring(inner, 0.5, pimplant=False)
-        drawing.box(self.cell, "NWell", inner[0] - WELL, inner[1] - WELL, inner[2] + WELL, inner[3] + WELL)
-        self.terminal(body, inner[0] + 0.25, inner[3] - 0.25, down_allowed=False)
-        outer_gap = WELL + 0.8
-        outer = (inner[0] - outer_gap - 0.5, inner[1] - outer_gap - 0.5, inner[2] + outer_gap + 0.5,
-                 inner[3] + outer_gap + 0.5)
-        self.ring(outer, 0.5, pimplant=True)
-        self.terminal("VSS", outer[0] + 0.25, outer[3] - 0.25, down_allowed=False)
+        # source-drain channel
+        sd_nets = self.order.get(row.name + ".sd") or row.nets("up")
+        channel = row.name + ".sd"
+        self.channels.append(channel)
+        base = tap_y + TAP + 900
+        for index, net in enumerate(sd_nets):
+            self.tracks[(channel, net)] = (base + index * PITCH, 10 ** 9, -10 ** 9)
 
-    def ring(self, outline, width, pimplant):
+        # drops from the terminals to their tracks
+        for channel, net, px, py, side in points:
+            ty = self.tracks[(channel, net)][0]
+            drawing.box("Metal3", px - DROP // 2, min(py, ty) - PAD // 2, px + DROP // 2, max(py, ty) + PAD // 2)
+            drawing.square("Via2", px, ty, VIA)
+            self.track(channel, net, px)
+        return base + len(sd_nets) * PITCH + 600
+
+    def columns(self, x_start, extra):
+        """Metal4 columns join the tracks of nets that reach several channels, ports, or the caps."""
         drawing = self.drawing
-        left, bottom, right, top = outline
-        sides = [(left, bottom, right, bottom + width), (left, top - width, right, top),
-                 (left, bottom, left + width, top), (right - width, bottom, right, top)]
+        nets = []
+        for (channel, net) in self.tracks:
+            channels = [c for (c, n) in self.tracks if n == net]
+            if (len(channels) > 1 or net in self.ports or net in extra) and net not in nets:
+                nets.append(net)
+        # A column stands left of every row, where no terminal drops, or just right of the rows whose channels
+        # it joins, whichever side is nearer the net's terminals, so the tracks stay short.
+        def needed(net):
+            ends = [self.row_end[c] for (c, n) in self.tracks if n == net]
+            return max(ends) + 3000 if ends else x_start
+
+        def centre(net):
+            spans = [(low + high) / 2 for (c, n), (_, low, high) in self.tracks.items() if n == net and low <= high]
+            return sum(spans) / len(spans) if spans else x_start
+
+        self.column_x = dict(self.fixed)
+        left = min(self.fixed.values(), default=0) - COLUMN_PITCH
+        right = -10 ** 9
+        for net in sorted((net for net in nets if net not in self.fixed), key=lambda net: (needed(net), net)):
+            if centre(net) - left < needed(net) - centre(net):
+                self.column_x[net] = left
+                left -= COLUMN_PITCH
+            else:
+                right = max(needed(net), right + COLUMN_PITCH)
+                self.column_x[net] = right
+        for (channel, net), (y, low, high) in self.tracks.items():
+            if low > high:
+                low = high = self.column_x.get(net, 0)
+            if net in self.column_x:
+                low, high = min(low, self.column_x[net]), max(high, self.column_x[net])
+                drawing.stack(self.column_x[net], y, 2, 4)
+            drawing.box("Metal2", low - PAD // 2, y - TRACK // 2, high + PAD // 2, y + TRACK // 2)
+        self.column_span = {}
+        for net, x in self.column_x.items():
+            ys = [y for (c, n), (y, _, _) in self.tracks.items() if n == net]
+            self.column_span[net] = [min(ys), max(ys)]
+
+    def reach(self, net, y):
+        """Extends a column to height y and returns its x."""
+        span = self.column_span[net]
+        span[0], span[1] = min(span[0], y), max(span[1], y)
+        return self.column_x[net]
+
+    def finish_columns(self):
+        for net, x in self.column_x.items():
+            low, high = self.column_span[net]
+            self.drawing.box("Metal4", x - PAD // 2, low - PAD // 2, x + PAD // 2, high + PAD // 2)
+            if net in self.ports:
+                self.drawing.label("Metal4", x, high, net)
+
+    def ring(self, box, width, kind, net):
+        """A closed tap ring of the given width around box; returns a point on its Metal1."""
+        drawing = self.drawing
+        outer = box.enlarged(width, width)
+        sides = [db.Box(outer.left, outer.bottom, outer.right, box.bottom),
+                 db.Box(outer.left, box.top, outer.right, outer.top),
+                 db.Box(outer.left, box.bottom, box.left, box.top),
+                 db.Box(box.right, box.bottom, outer.right, box.top)]
+        metal = [db.Box(outer.left, outer.bottom, outer.right, box.bottom),
+                 db.Box(outer.left, box.top, outer.right, outer.top),
+                 db.Box(outer.left, outer.bottom, box.left, outer.top),
+                 db.Box(box.right, outer.bottom, outer.right, outer.top)]
+        for side in metal:
+            drawing.box("Metal1", side.left + 80, side.bottom + 80, side.right - 80, side.top - 80)
+            if kind == "p":
+                drawing.box("pSD", side.left - 30, side.bottom - 30, side.right + 30, side.top + 30)
         for side in sides:
-            drawing.box(self.cell, "Activ", *side)
-            drawing.box(self.cell, "Metal1", *side)
-        if pimplant:
-            for side in sides:
-                drawing.box(self.cell, "pSD", side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
-        # Contacts at a 0.5 um pitch along each side, clear of the corners
-        half = width / 2
-        for y in (bottom + half, top - half):
-            count = int((right - left - 2 * width) / 0.5)
-            for k in range(count):
-                cx = snap(left + width + 0.25 + 0.5 * k)
-                drawing.box(self.cell, "Cont", cx - 0.08, y - 0.08, cx + 0.08, y + 0.08)
-        for x in (left + half, right - half):
-            count = int((top - bottom - 2 * width) / 0.5)
-            for k in range(count):
-                cy = snap(bottom + width + 0.25 + 0.5 * k)
-                drawing.box(self.cell, "Cont", x - 0.08, cy - 0.08, x + 0.08, cy + 0.08)
+            drawing.box("Activ", side.left, side.bottom, side.right, side.top)
+            for cx in range(side.left + 300, side.right - 200, 700):
+                for cy in range(side.bottom + 300, side.top - 200, 700):
+                    drawing.square("Cont", cx, cy, 160)
+        return outer
+
+    def capacitor(self, name, x, y, tab_x, tab_depth, ground_x):
+        """cap_cmim with its lower-left MIM corner at (x, y); top plate brought down to a Metal3 stub."""
+        drawing = self.drawing
+        device = self.devices[name]
+        cell = drawing.pcell("cmim", {"w": f"{device['w']}u", "l": f"{device['l']}u"})
+        drawing.place(cell, x, y)
+
+        # top plate down through a TopMetal1 tab and a Metal5 island
+        tx = x + tab_x
+        drawing.box("TopMetal1", tx - 1000, y - tab_depth - 800, tx + 1000, y + 500)
+        drawing.box("Metal5", tx - 800, y - tab_depth - 800, tx + 800, y - tab_depth + 800)
+        drawing.square("TopVia1", tx, y - tab_depth, 420)
+        drawing.stack(tx, y - tab_depth, 3, 5)
+        top = (tx, y - tab_depth)
+
+        # bottom plate down through a Metal5 tab
+        gx = x + ground_x
+        drawing.box("Metal5", gx - 800, y - 7300 - 800, gx + 800, y - 500)
+        drawing.stack(gx, y - 7300, 3, 5)
+        return top, (gx, y - 7300)
+
+    def wire(self, net, x, y):
+        """Metal3 from a stub at (x, y) to the net's column."""
+        column = self.reach(net, y)
+        self.drawing.box("Metal3", min(x, column) - PAD // 2, y - PAD // 2, max(x, column) + PAD // 2, y + PAD // 2)
+        self.drawing.stack(column, y, 3, 4)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default="build/gds/stretcher.gds")
-    arguments = parser.parse_args()
-    drawing = Drawing()
-    top = drawing.top
-    fingers = {}
-    rows = [Row(drawing, number, spec, fingers) for number, spec in enumerate(ROWS)]
-    for name, (_, _, _, _, _, count) in DEVICES.items():
-        if fingers.get(name, 0) != count:
-            raise SystemExit(f"{name} is placed {fingers.get(name, 0)} times, not {count}")
+def build(path):
+    ports, devices = parse_schematic(SCHEMATIC)
+    core = Core(ports, devices)
 
-    # Capacitors, the hold one on the left, symmetric about the axis of the rows
-    side = CAPACITORS["XC1"][2]
-    hold_x = -CAP_GAP / 2 - side
-    drive_x = CAP_GAP / 2
-    for x in (hold_x, drive_x):
-        drawing.place(top, drawing.pcell("cmim", w=f"{side}u", l=f"{side}u"), x, 0)
-    # Both bottom plates joined on Metal5, and a grounded TopMetal1 strip between the top plates
-    drawing.box(top, "Metal5", hold_x - 0.6, -0.6, drive_x + side + 0.6, side + 0.6)
-    drawing.box(top, "TopMetal1", -1.0, 0, 1.0, side)
-    for k in range(int((side - 2.0) / 2.0) + 1):
-        via_y = 1.0 + 2.0 * k
-        drawing.box(top, "TopVia1", -0.21, via_y - 0.21, 0.21, via_y + 0.21)
+    def fingers(name, count=1):
+        return units_of(devices, name, count)
 
-    # Rows stacked above the capacitors, each with its channels
-    tracks = {}                       # net -> [y, x of each spur] of every Metal3 track
-    vias = []                         # (lower metal, x, y)
-    y = side + 0.6 + 4.0
-    placed = []
-    for number, row in enumerate(rows):
-        bbox = row.cell.bbox()
-        spec = ROWS[number]
-        down_nets = sorted(row.down)
-        down_tracks = []
-        if down_nets:
-            for net in down_nets:
-                down_tracks += ["VSS", net]
-            down_tracks.append("VSS")
-            y += MARGIN
-            channel_bottom = y
-            y += PITCH * len(down_tracks) + MARGIN
-        if spec.get("centre") is not None:
-            left, right = row.groups[spec["centre"]]
-            offset_x = -(left + right) / 2
-        else:
-            offset_x = -row.width / 2
-        offset_x = snap(offset_x, 0.01)
-        offset_y = snap(y - bbox.bottom / 1000, 0.01)
-        drawing.place(top, row.cell, offset_x, offset_y)
-        placed.append((offset_x, offset_y))
-        y = offset_y + bbox.top / 1000 + MARGIN
+    def group(names, count):
+        return {name: fingers(name, count) for name in names}
 
-        up_nets = sorted({net for net, _, _, d in row.terminals if d > 0}, key=NET_ORDER.index)
-        up_tracks = []
-        for net in up_nets:
-            if net in spec.get("shielded", []):
-                up_tracks = ["VSS", net, "VSS"] + up_tracks
-            else:
-                up_tracks.append(net)
-        track_y = {}
-        for k, net in enumerate(up_tracks):
-            track_y.setdefault((net, 1), []).append(snap(y + PITCH * k + PITCH / 2))
-        if down_tracks:
-            for k, net in enumerate(down_tracks):
-                track_y.setdefault((net, -1), []).append(snap(channel_bottom + PITCH * k + PITCH / 2))
-        # Spurs on Metal2 from each terminal to its own track
-        extents = {}
-        for net, tx, ty, direction in row.terminals:
-            gx, gy = snap(tx + offset_x), snap(ty + offset_y)
-            ty_track = track_y[(net, direction)][0]
-            drawing.via(top, 1, gx, gy)
-            low, high = sorted((gy, ty_track))
-            drawing.box(top, "Metal2", gx - SPUR / 2, low - 0.145, gx + SPUR / 2, high + 0.145)
-            drawing.via(top, 2, gx, ty_track)
-            extents.setdefault((net, ty_track), []).append(gx)
-        # Shield tracks cover the net that they shield
-        for net in list(spec.get("shielded", [])) + down_nets:
-            for direction in (1, -1):
-                if (net, direction) not in track_y:
-                    continue
-                covered = extents.get((net, track_y[(net, direction)][0]), [])
-                for shield_y in track_y[("VSS", direction)]:
-                    extents.setdefault(("VSS", shield_y), []).extend([min(covered) - 1.0, max(covered) + 1.0])
-        for (net, direction), ys in track_y.items():
-            for ty_track in ys:
-                xs = extents.get((net, ty_track), [])
-                tracks.setdefault(net, []).append([ty_track, xs])
-        y += PITCH * len(up_tracks) + MARGIN + 1.0
+    # Branch mirrors, common centroid with dummies at both ends
+    branch = group(["XM4", "XM5", "XM6", "XM7", "XM11"], 2)
+    row_a = [dummy("nmos", 3, 2, "VSS")] + interleave(
+        branch, ["XM4", "XM5", "XM6", "XM7", "XM11", "XM11", "XM7", "XM6", "XM5", "XM4"]) + [dummy("nmos", 3, 2, "VSS")]
 
-    # Trunks on Metal4. Supplies, biases and phase lines run on the left, away from the hold node. The
-    # drive net runs on the right down to its capacitor. Every other net that spans rows gets a trunk
-    # near the middle of its own terminals, because its wire capacitance slows the read loop.
-    row_left = min(ox for ox, _ in placed) - 4.0
-    row_right = max(ox + row.width for (ox, _), row in zip(placed, rows)) + 4.0
-    everything_left = min(row_left, hold_x - 4.0)
-    trunk_x = {}
-    spans = []                        # (x, low, high) of every trunk drawn so far
-    slot = 0
-    for net in NET_ORDER:
-        if net in LEFT_TRUNKS and net in tracks and (len(tracks[net]) > 1 or net in PORTS):
-            trunk_x[net] = snap(everything_left - PITCH * slot, 0.01)
-            slot += 1
-    trunk_x["DRIVE"] = snap(max(row_right, drive_x + side + 4.0), 0.01)
-    sense_y, sense_xs = tracks["SENSE"][0]
-    for net, x in trunk_x.items():
-        ys = [entry[0] for entry in tracks[net]]
-        spans.append((x, min(ys) - 1.0, max(ys) + 1.0))
-    local = [net for net in NET_ORDER if net in tracks and net not in trunk_x and len(tracks[net]) > 1]
-    for net in local:
-        ys = [entry[0] for entry in tracks[net]]
-        low, high = min(ys) - 1.0, max(ys) + 1.0
-        xs = sorted(x for entry in tracks[net] for x in entry[1])
-        target = snap(xs[len(xs) // 2], 0.01)
-        for k in range(400):
-            x = snap(target + PITCH * ((k + 1) // 2) * (1 if k % 2 else -1), 0.01)
-            clash = any(abs(x - other) < PITCH - 1e-6 and low < top and bottom < high
-                        for other, bottom, top in spans)
-            over_sense = low < sense_y < high and min(sense_xs) - 2.0 < x < max(sense_xs) + 2.0
-            if not clash and not over_sense:
-                break
-        else:
-            raise SystemExit(f"no free trunk for {net}")
-        trunk_x[net] = x
-        spans.append((x, low, high))
+    # VBN units that set the write and read balance: XM40 around XM21 and XM26
+    units = group(["XM21", "XM26", "XM40"], 1)
+    row_b = [dummy("nmos", 1, 8, "VSS")] + interleave(
+        units, ["XM40", "XM21", "XM40", "XM26", "XM40"]) + [dummy("nmos", 1, 8, "VSS")]
 
-    # Tracks on Metal3, out to their trunk where they have one
-    for net, entries in tracks.items():
-        for track_y_value, xs in entries:
-            reach = list(xs)
-            if net in trunk_x:
-                reach.append(trunk_x[net])
-                vias.append((3, trunk_x[net], track_y_value))
-            if not reach:
-                continue
-            drawing.box(top, "Metal3", min(reach) - 0.3, track_y_value - TRACK / 2, max(reach) + 0.3,
-                        track_y_value + TRACK / 2)
-    for lower, vx, vy in vias:
-        drawing.via(top, lower, vx, vy)
+    # read mirror with its switch beside it, so the node between them stays small
+    read = {"XM23": fingers("XM23", 2), "XM24": fingers("XM24")}
+    row_c = [dummy("nmos", 2, 4, "VSS")] + interleave(read, ["XM23", "XM24", "XM23"]) + \
+        [dummy("nmos", 2, 4, "VSS")] + fingers("XM25")
 
-    # Capacitor top plates: a TopMetal1 tab out past the bottom plate, down to Metal4
-    def tab(x, y, horizontal):
-        if horizontal:
-            drawing.box(top, "TopMetal1", x - 2.9, y - 0.9, x + 0.63, y + 0.9)
-            cx, cy = x, y
-        else:
-            drawing.box(top, "TopMetal1", x - 0.9, y - 2.9, x + 0.9, y + 0.63)
-            cx, cy = x, y
-        drawing.box(top, "Metal5", cx - 0.45, cy - 0.45, cx + 0.45, cy + 0.45)
-        drawing.box(top, "TopVia1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
-        drawing.via(top, 4, cx, cy)
-        return cx, cy
+    # NMOS switches and the pull-down, the hold side first
+    row_d = []
+    for name in ["XM42", "XM34", "XM16", "XM15", "XM19", "XM36", "XM30", "XM32", "XM39", "XM44", "XM46"]:
+        row_d += fingers(name)
 
-    hold_tab_x = snap(hold_x + side - 3.0, 0.01)
-    hold_tab = tab(hold_tab_x, side + 2.35, horizontal=False)
-    hold_track = tracks["HOLD"][0][0]
-    drawing.box(top, "Metal4", hold_tab[0] - TRACK / 2, hold_tab[1] - 0.145, hold_tab[0] + TRACK / 2,
-                hold_track + 0.145)
-    drawing.via(top, 3, hold_tab[0], hold_track)
-    hold_xs = tracks["HOLD"][0][1] + [hold_tab[0]]
-    drawing.box(top, "Metal3", min(hold_xs) - 0.3, hold_track - TRACK / 2, max(hold_xs) + 0.3,
-                hold_track + TRACK / 2)
-    drive_tab = tab(trunk_x["DRIVE"], side / 2, horizontal=True)
-    drawing.box(top, "TopMetal1", drive_x + side - 0.5, side / 2 - 0.9, drive_tab[0], side / 2 + 0.9)
+    # second-branch mirror and tail source
+    turn = group(["XM8", "XM9", "XM10"], 2)
+    row_e = [dummy("pmos", 4, 2, "VDD")] + interleave(turn, ["XM8", "XM9", "XM10", "XM10", "XM9", "XM8"]) + \
+        [dummy("pmos", 4, 2, "VDD")] + fingers("XM3")
 
-    # Trunks, the supply one down to the joined bottom plates
-    vss_x = trunk_x["VSS"]
-    drawing.box(top, "Metal5", vss_x - 0.6, side / 2 - 1.0, hold_x, side / 2 + 1.0)
-    drawing.via(top, 4, vss_x, side / 2)
-    for net, x in trunk_x.items():
-        ys = [entry[0] for entry in tracks[net]]
-        if net == "VSS":
-            ys.append(side / 2)
-        if net == "DRIVE":
-            ys.append(drive_tab[1])
-        drawing.box(top, "Metal4", x - TRACK / 2, min(ys) - 0.3, x + TRACK / 2, max(ys) + 0.3)
+    # pull-up mirror with XM22 at its centre, the read reference with its switch, and the pull-up's own
+    # supply switch and clamp, so the pull-up, lift and source nodes stay within this row
+    pullup = group(["XM12", "XM13", "XM22"], 1)
+    order = ["XM13", "XM13", "XM13", "XM12", "XM22", "XM12", "XM13", "XM13", "XM13"]
+    reference = group(["XM27", "XM28"], 1)
+    row_f = [dummy("pmos", 2, 1, "VDD")] + interleave(pullup, order) + [dummy("pmos", 2, 1, "VDD")] + \
+        fingers("XM14") + \
+        [dummy("pmos", 4, 8, "VDD")] + interleave(reference, ["XM27", "XM27", "XM28", "XM27", "XM27"]) + \
+        [dummy("pmos", 4, 8, "VDD")] + fingers("XM29") + fingers("XM48")
 
-    # Thick gate oxide over every row
-    transistors = top.bbox_per_layer(drawing.index["Activ"])
-    drawing.box(top, "ThickGateOx", transistors.left / 1000 - 1.5, transistors.bottom / 1000 - 1.5,
-                transistors.right / 1000 + 1.5, transistors.top / 1000 + 1.5)
+    # PMOS switches, the hold side first
+    row_g = []
+    for name in ["XM43", "XM35", "XM37", "XM31", "XM33", "XM38", "XM45", "XM47"]:
+        row_g += fingers(name)
 
-    # Port labels: on the trunk top, on the track where a net has none, an unused port on a stub
-    for net in PORTS:
-        if net in trunk_x:
-            ys = [entry[0] for entry in tracks[net]]
-            drawing.label("Metal4", net, trunk_x[net], max(ys))
-        elif net in tracks:
-            entry = tracks[net][0]
-            drawing.label("Metal3", net, min(entry[1]), entry[0])
-        else:
-            x = snap(everything_left - PITCH * slot, 0.01)
-            slot += 1
-            top_y = max(entry[0] for entries in tracks.values() for entry in entries)
-            drawing.box(top, "Metal4", x - TRACK / 2, top_y - 2.0, x + TRACK / 2, top_y)
-            drawing.label("Metal4", net, x, top_y - 1.0)
+    # input pair, ABBA with dummies, in its own well
+    pair = group(["XM1", "XM2"], 2)
+    row_i = [dummy("pmos", 4, 0.5, "tail")] + interleave(pair, ["XM1", "XM2", "XM2", "XM1"]) + \
+        [dummy("pmos", 4, 0.5, "tail")]
 
-    os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
-    drawing.layout.write(arguments.output)
-    box = top.bbox()
-    print(f"wrote {arguments.output}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    # Rows follow the signal: read stage, VBN units, pull-up, diode, second branch, first branch, pair, then
+    # the switch rows under the capacitors, so the hold node stays within the top-left corner.
+    axis = 15000
+    rows = [Row("c", "nmos", row_c), Row("b", "nmos", row_b), Row("f", "pmos", row_f),
+            Row("h", "pmos", fingers("XM41"), well="charge", tap="charge"),
+            Row("e", "pmos", row_e), Row("a", "nmos", row_a),
+            Row("i", "pmos", row_i, well="tail", tap="tail", rings=True),
+            Row("d", "nmos", row_d), Row("g", "pmos", row_g)]
+
+    # The hold track is the lowest of its channel, between the tap strip and the supply track, and runs
+    # left to its own column, away from every phase line. The pair's gate tracks have tail between them.
+    for row in rows:
+        nets = row.nets("up")
+        if "HOLD" in nets:
+            nets.remove("HOLD")
+            nets.remove(row.tap)
+            core.order[row.name + ".sd"] = ["HOLD", row.tap] + nets
+    core.order["i.g"] = ["SENSE", "tail", "inverting"]
+    nets = rows[2].nets("up")
+    core.order["f.sd"] = ["VDD", "lift", "source"] + [net for net in nets if net not in ("VDD", "lift", "source")]
+    core.fixed["HOLD"] = -4000
+    core.fixed["SENSE"] = -5000
+
+    y = 0
+    for row in rows:
+        if row.rings:
+            for unit in row.units:
+                unit.build(core.drawing)
+            row.x0 = axis - (sum(unit.width for unit in row.units) + GAP * (len(row.units) - 1)) // 2
+        y = core.build_row(row, y)
+    right = max(row.x1 for row in rows) + 4000
+
+    # capacitors side by side over the pair, symmetric about its axis
+    cap = um(devices["XC1"]["w"])
+    cap_y = y + 9000
+    hold, hold_ground = core.capacitor("XC1", axis - 3000 - cap, cap_y, 2000 + core.fixed["HOLD"] - (axis - 3000 - cap),
+                                       3700, cap - 4000)
+    drive, drive_ground = core.capacitor("XC2", axis + 3000, cap_y, 4000, 5500, cap - 4000)
+
+    core.columns(right, ["HOLD", "DRIVE", "VSS"])
+    core.wire("HOLD", *hold)
+    core.wire("DRIVE", *drive)
+    core.wire("VSS", *hold_ground)
+    core.wire("VSS", *drive_ground)
+    core.finish_columns()
+
+    # the stretcher's TRK port has no device in this core
+    x = right + len(core.column_x) * COLUMN_PITCH
+    core.drawing.box("Metal4", x - PAD // 2, 0, x + PAD // 2, 3000)
+    core.drawing.label("Metal4", x, 1500, "TRK")
+
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    core.drawing.layout.write(path)
+    return core
 
 
 if __name__ == "__main__":
-    main()
+    build(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "stretcher.gds"))
