@@ -131,7 +131,7 @@ Blocks
    * - stretcher
      - PMOS-input amplifier, class B hold driver whose write stops at the read loop's standing current, a
        one-way diode to the hold, a hold switch with half-size dummies, 2 pF cap_cmim hold capacitor. Drawn,
-       15275 um2.
+       32902 um2.
      - 52 uA
    * - output_buffer
      - unity-gain follower amplifier with a class A output, PMOS input
@@ -144,13 +144,15 @@ Layout
 ------
 
 The stretcher core is drawn by layout/stretcher.py from the kit's PCells (``make layout`` writes
-build/gds/stretcher.gds). It measures 97.6 by 156.5 um. Each row of devices connects upward to its own channel
-of horizontal Metal3 wires, one wire per net, and vertical Metal4 lines join the rows. The input pair is drawn as
-dummy, XM1, XM2, XM2, XM1, dummy inside a tap ring on its well and a substrate ring. The branch loads, the
-pull-up array, the read mirrors and the VBN units are mirror-symmetric with dummies. The hold and drive
-capacitors sit side by side under the pair's axis with a grounded TopMetal1 strip between their top plates.
-HOLD and SENSE run between VSS wires and away from the phase lines. The layout passes the kit's KLayout DRC deck
-and matches the schematic in LVS, and every channel bench simulates its capacitance-only extraction.
+build/gds/stretcher.gds), and it measures 159 by 207 um. The script takes each device's nets and size from
+circuit/stretcher.spice and places its fingers in rows by hand. Every row has a gate channel below it and a
+source-drain channel above it, and Metal4 columns join the channels. The input pair is drawn ABBA with dummies
+inside an n-tap and a p-tap ring. The branch mirrors, the pull-up mirror with XM22 at its centre and the VBN
+units that set the write and read balance are common-centroid with dummies. The hold and drive capacitors sit
+side by side over the pair, symmetric about its axis. The hold node stays in the top-left corner under its
+capacitor and runs as the lowest track of its channel to its own column, away from every phase line. The layout
+passes the kit's KLayout DRC deck and matches the schematic in LVS, and every channel bench simulates its
+capacitance-only extraction.
 
 .. figure:: stretcher_layout.png
 

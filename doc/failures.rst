@@ -210,3 +210,40 @@ With an earlier extracted core the stability bench found no DC operating point f
 transient one with OUT at 0.67 V instead of 1.0 V, and printed ``fail`` for its margin. The operating point was
 fragile, not the layout wrong. The read stage's standing current was raised to 1.2 uA with the stretcher's
 balance change, and the loop now converges with 49 degrees at typ.
+
+Every pulse held 4 to 11 mV high at fast_hot
+--------------------------------------------
+The write loop and the read loop share the input pair, so the pair's offset cancels only if the write ends at
+the operating point that read uses. The write ended when the pull-up had stopped charging the hold, at about
+10 nA, while read balanced the pull-up node at 0.6 uA. The pull-up node therefore ended the write about 0.3 V
+closer to VDD than in read, where the second-branch copy XM9 had only 0.29 V of source-drain voltage at fast_hot
+and its output conductance mattered. That step was 8.6 mV at the input at fast_hot and 2.5 mV at typ, and it grew
+with the bias current and the temperature. The pull-up node now carries one VBN unit in every phase, three more
+units take the standing current of the pull-up from the node lift, and a one-way diode passes only the excess to
+the hold. The write then stops where the pull-up node carries the read current, and what is left is set by
+ratios of matched devices. The held bench then gave 4.14 mV worst over 20 seeds at fast_hot (on the stretcher's
+own extracted layout).
+
+Held-error measurement took the tail of the pulse before
+--------------------------------------------------------
+With the shaper's own pulses 2.5 us apart in the held bench, one slow_cold seed read 37 mV. The tail of the
+full-scale pulse at the start of the search window stood higher than the peak of the 5% pulse that followed it,
+so the script compared the 5% pulse's held value with the wrong peak. The peak is now taken over the write and
+gap before each read (0.7 us), which holds the shaper's peak at every corner, and a test with a tall tail before a
+small pulse covers it.
+
+Held error of the 5% pulse at slow_cold
+---------------------------------------
+At slow_cold the 5% pulse is held low on the extracted core, where the write loop's last nanoamperes set the held
+value (design review X1). Three attempts are recorded, each with held at slow_cold over 20 seeds.
+
+#. The write balance above with the stretcher's first drawn core, before the measurement repair: 37.1 mV worst
+   (the wrong peak above), 5.78 mV worst once the peak was taken over the write and gap.
+#. A compact drawn core of 15216 um2, in which the internal phase lines late and lateb ran to trunks on the far
+   left and carried 88 and 77 fF: 6.6 to 13.3 mV, every seed above 6 mV. The late line rises through a weak
+   PMOS, so its timing against the hold switch and the dummies moved. Moving those two lines off the left trunks
+   cut them to 58 and 33 fF, but that core was not simulated again.
+#. The stretcher's own drawn core of 32902 um2, with short late and lateb lines (42 and 15 fF), on the final
+   circuit: 1.89 to 6.40 mV, three seeds above 6 mV. This is the core that is kept.
+
+The row stays on the pending list with the figure of the third attempt.
