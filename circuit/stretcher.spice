@@ -11,9 +11,9 @@ XM4 first first VSS VSS sg13_hv_nmos w=6u l=2u  $ wide, so the pair keeps 0.3 V 
 XM5 second second VSS VSS sg13_hv_nmos w=6u l=2u  $ matches XM4
 XM6 pullup first VSS VSS sg13_hv_nmos w=6u l=2u  $ first-branch copy sinks from the pull-up node
 XM7 turn second VSS VSS sg13_hv_nmos w=6u l=2u  $ second-branch copy turned up through XM8
-XM8 turn turn VDD VDD sg13_hv_pmos w=16u l=2u  $ wide, so XM9 stays saturated with the pull-up node 0.45 V below VDD
-XM9 pullup turn VDD VDD sg13_hv_pmos w=16u l=2u  $ second-branch copy into the pull-up node
-XM10 pulldown turn VDD VDD sg13_hv_pmos w=16u l=2u  $ second-branch copy into the pull-down node
+XM8 turn turn VDD VDD sg13_hv_pmos w=8u l=2u  $ XM9 keeps 0.3 V of saturation margin at the pull-up node's standing level
+XM9 pullup turn VDD VDD sg13_hv_pmos w=8u l=2u  $ second-branch copy into the pull-up node
+XM10 pulldown turn VDD VDD sg13_hv_pmos w=8u l=2u  $ second-branch copy into the pull-down node
 XM11 pulldown first VSS VSS sg13_hv_nmos w=6u l=2u  $ first-branch copy sinks from the pull-down node
 
 * pull-up node standing current
@@ -39,9 +39,9 @@ XM16 charge pulldown VSS VSS sg13_hv_nmos w=4u l=1u  $ four times XM15
 XM19 pulldown TRKB VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum clamp
 
 * read output stage
-XM22 copy pullup VDD VDD sg13_hv_pmos w=1u l=1u  $ a quarter of XM12, sets the read loop gain
+XM22 copy pullup VDD VDD sg13_hv_pmos w=2u l=1u  $ half of XM12, so the copy node runs at twice the current of XM24
 XM23 copy copy VSS VSS sg13_hv_nmos w=4u l=4u  $ large for matching
-XM24 DRIVE copy down VSS sg13_hv_nmos w=4u l=4u  $ matches XM23
+XM24 DRIVE copy down VSS sg13_hv_nmos w=2u l=4u  $ half of XM23, so XM22 and XM24 together copy a quarter of XM12
 XM25 down RD VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum switch, read only
 XM26 turned VBN VSS VSS sg13_hv_nmos w=1u l=8u  $ matches XM21
 XM27 turned turned VDD VDD sg13_hv_pmos w=4u l=8u m=4  $ long for matching

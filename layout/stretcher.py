@@ -402,8 +402,8 @@ def build(path):
         units, ["XM40", "XM21", "XM40", "XM26", "XM40"]) + [dummy("nmos", 1, 8, "VSS")]
 
     # read mirror with its switch beside it, so the node between them stays small
-    read = group(["XM23", "XM24"], 2)
-    row_c = [dummy("nmos", 2, 4, "VSS")] + interleave(read, ["XM23", "XM24", "XM24", "XM23"]) + \
+    read = {"XM23": fingers("XM23", 2), "XM24": fingers("XM24")}
+    row_c = [dummy("nmos", 2, 4, "VSS")] + interleave(read, ["XM23", "XM24", "XM23"]) + \
         [dummy("nmos", 2, 4, "VSS")] + fingers("XM25")
 
     # NMOS switches and the pull-down, the hold side first
@@ -413,8 +413,8 @@ def build(path):
 
     # second-branch mirror and tail source
     turn = group(["XM8", "XM9", "XM10"], 2)
-    row_e = [dummy("pmos", 8, 2, "VDD")] + interleave(turn, ["XM8", "XM9", "XM10", "XM10", "XM9", "XM8"]) + \
-        [dummy("pmos", 8, 2, "VDD")] + fingers("XM3")
+    row_e = [dummy("pmos", 4, 2, "VDD")] + interleave(turn, ["XM8", "XM9", "XM10", "XM10", "XM9", "XM8"]) + \
+        [dummy("pmos", 4, 2, "VDD")] + fingers("XM3")
 
     # pull-up mirror with XM22 at its centre, the read reference with its switch, and the pull-up's own
     # supply switch and clamp, so the pull-up, lift and source nodes stay within this row
