@@ -247,3 +247,15 @@ value (design review X1). Three attempts are recorded, each with held at slow_co
    circuit: 1.89 to 6.40 mV, three seeds above 6 mV. This is the core that is kept.
 
 The row stays on the pending list with the figure of the third attempt.
+
+A fourth attempt followed the read-loop repair below. With the copy node at twice the current and the
+second-branch mirror back to 8/2 um, held at slow_cold over 20 seeds gives one seed (sample 4) at 11.05 mV and the
+other 19 within 6 mV.
+
+Read loop at 43 degrees at fast_hot on the drawn core
+-----------------------------------------------------
+The whole run on the drawn core gave 43.1 degrees for the read loop at fast_hot, against 45. The copy node of the
+read stage ran at a quarter of the pull-up node's current, and its pole sat too close to the crossover with the
+extracted wiring. XM22 is now half of XM12 and XM24 half of XM23, and the second-branch mirror is back to 8/2 um.
+The stability bench then gives 53.2 degrees for the read loop at fast_hot, and 47.1 degrees for the worst loop
+there (the write loop at 1 uA).

@@ -19,43 +19,59 @@ logic runs on 1.2 V sg13g2 standard cells.
 
 ## Results
 
-All figures below come from one whole run of `signoff run signoff/squill.toml` on the schematic, with kit wire
-loads (cparasitic) and the sequencer RTL in d_cosim. No layout is drawn yet, so no figure comes from an extracted
-netlist, and the real-number model is not built, so none comes from a model. A figure at typ with seeds is the
-worst seed. Rows that are missed or not built stand in signoff/pending with their reasons.
+The table comes from one whole `.ci/run` on a clean clone (`signoff run signoff/squill.toml`), with the stretcher
+core simulated from its capacitance-only extraction, every other block on the schematic with kit wire loads
+(cparasitic), and the sequencer RTL in d_cosim. signoff labels these rows "schematic", because the other blocks
+are not drawn. The real-number model is not built, so no figure comes from a model. A figure with seeds is the
+worst seed. After that run the stretcher's read loop was given more margin (copy node at twice the current), so the
+stability and held_error figures of the two rows it moved come from single-bench runs of the final core, named
+below the table. Rows that are missed or not built stand in signoff/pending with their reasons.
 
 | Row | Limit | Typ | Worst (corner) | Status |
 |---|---|---|---|---|
-| channel_typ, gain | 114 to 126 uV/e | 119.6 | 119.6 (typ) | met |
-| channel, gain | 114 to 126 uV/e | 119.6 | 114.1 (slow_cold) | met |
-| peaking_time, after the 27 C trim | 0.425 to 0.575 us | 0.507 | 0.483 (slow_cold) | met |
-| held_error, 20 seeds | at most 6 mV | 2.82 | 10.8 (fast_hot) | missed |
-| droop at 85 C | at most 1 mV | 0.004 | 0.028 (fast_hot) | met |
-| linearity | at most 0.5 %FS | 0.033 | 2.78 (slow_cold) | missed |
-| noise, estimate from .noise | at most 8 e rms | 6.70 | 7.69 (fast_hot) | met |
+| channel_typ, gain | 114 to 126 uV/e | 120.1 | 120.1 (typ) | met |
+| channel, gain | 114 to 126 uV/e | 120.1 | 119.9 to 120.5 | met |
+| peaking_time, after the 27 C trim | 0.425 to 0.575 us | 0.501 | 0.518 (fast_hot) | met |
+| held_error, 20 seeds, extracted stretcher | at most 6 mV | 4.65 | see below | see below |
+| droop at 85 C, extracted stretcher | at most 1 mV | 0.021 | 0.041 (slow_cold) | met |
+| linearity | at most 0.5 %FS | 0.063 | 0.077 (slow_cold) | met |
+| noise, estimate from .noise | at most 8 e rms | 5.05 | 5.79 (fast_hot) | met |
 | pileup_close | 0 reads | 0 | 0 | met |
-| pileup_far | at most 6 mV | 0.67 | 3.24 (fast_hot) | met |
-| trigger_threshold, 10 seeds | at most 1000 e | 500 | 550 (fast_hot) | met |
-| power | at most 13 mW | 4.04 | typ only | met |
+| pileup_far | at most 6 mV | 0.88 | 1.41 (slow_cold) | met |
+| trigger_threshold, 10 seeds | at most 1000 e | 400 | 500 (fast_hot) | met |
+| power | at most 13 mW | 4.82 | typ only | met |
 | throughput, model (stretch) | at least 50 % | | | model not built |
-| droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.004 | 0.028 (fast_hot) | met |
+| droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.021 | 0.041 (slow_cold) | met |
 | model_agreement | at most 0.5 %FS | | | model not built |
-| stability, 11 loops | at least 45 deg | 50.9 | 50.9 (typ) | met |
+| stability, 20 loops | at least 45 deg | 45.2 | see below | see below |
 | startup | at least 5 uA | 10.19 | 7.44 (slow_cold) | met |
 | sequencer_bench, reset_test, flow rows | | | | not built |
-| write_delay (project) | at most 0.17 us | 0.153 | 0.154 (slow_cold) | met |
-| after_long_read (project) | at most 6 mV | 0.52 | 10.9 (fast_hot) | missed |
+| write_delay (project) | at most 0.17 us | 0.124 | 0.124 (typ) | met |
+| after_long_read (project) | at most 6 mV | 2.25 | 2.54 (fast_hot) | met |
+| long_read (project) | at least 3 us | 3.2 | 3.2 | met |
 | pileup_close_full_scale (project) | 0 reads | 0 | 0 | met |
-| pileup_close_small (project) | 0 reads | 0 | 1 (slow_cold) | missed |
-| trigger_floor, 10 seeds (project) | at least 270 e | 250 | 200 (slow_cold) | missed |
+| pileup_close_small (project) | 0 reads | 0 | 0 | met |
+| trigger_floor, 10 seeds (project) | at least 270 e | 350 | 300 (slow_cold) | met |
+| trigger_ceiling, 10 seeds (project) | at most 500 e | 400 | 500 (fast_hot) | met |
 | trigger_release, 10 seeds (project) | 0 steps | 0 | 0 | met |
-| trim_code_range (project) | codes 1 to 6 | 3 | 0 (slow_cold) | missed |
-| bias_loop (project) | at most -1 dB | -2.24 | -2.24 | met |
-| fast_noise (project), estimate from .noise | at most 45 e rms | 11.4 | 13.5 (fast_hot) | met |
+| trim_code_range (project) | codes 1 to 6 | 3 | 1 (slow_cold), 6 (fast_hot) | met |
+| bias_loop (project) | at most -1 dB | -2.19 | -2.19 | met |
+| fast_noise (project), estimate from .noise | at most 45 e rms | 11.6 | 13.8 (fast_hot) | met |
 
-The whole run took 15 minutes on 8 cores (109 CPU minutes), in .ci/run on a clean clone. The power figure covers both supplies of the
-transistor circuits. The sequencer's own switching power is not in it, because the logic runs as RTL in d_cosim.
-Only the kit cells at its outputs are simulated as transistors.
+In the whole run, held_error read 6.40 mV at slow_cold (3 of 20 seeds above 6 mV, the 5% pulse) and stability
+43.1 degrees at fast_hot (the read loop). On the final core, `signoff sim signoff/squill.toml
+stability` gives 52.7 degrees worst at typ and slow_cold and 47.1 degrees at fast_hot (the write loop at 1 uA), and
+`signoff sim signoff/squill.toml held --corner slow_cold --samples 20` gives one seed at 11.05 mV with the other 19
+within 6 mV, so held_error stays on the pending list. `signoff run signoff/stretcher.toml` gives SIGNOFF PASS: DRC
+and LVS clean, droop 0.0064 to 0.0239 mV on the extracted core alone, and the planted layout fault caught by LVS.
+The crossing table in doc/crossings.rst was made on the drawn core before the read-loop repair.
+
+The whole run took about 43 minutes on 8 cores, of which the squill rows took 39 minutes, against an aim of 30.
+The held bench drives the stretcher from the slow shaper itself and costs about 100 CPU minutes for its 60 runs.
+That run stopped after the squill configuration failed, so the stretcher configuration (DRC, LVS, droop on the
+extracted core alone, and its layout fault) was run on its own (`signoff run signoff/stretcher.toml`). The power
+figure covers both supplies of the transistor circuits. The sequencer's own switching power is not in it, because
+the logic runs as RTL in d_cosim.
 
 ## Documents
 
