@@ -131,7 +131,7 @@ Blocks
    * - stretcher
      - PMOS-input amplifier, class B hold driver whose write stops at the read loop's standing current, a
        one-way diode to the hold, a hold switch with half-size dummies, 2 pF cap_cmim hold capacitor. Drawn,
-       32902 um2.
+       31948 um2.
      - 52 uA
    * - output_buffer
      - unity-gain follower amplifier with a class A output, PMOS input
@@ -144,7 +144,7 @@ Layout
 ------
 
 The stretcher core is drawn by layout/stretcher.py from the kit's PCells (``make layout`` writes
-build/gds/stretcher.gds), and it measures 159 by 207 um. The script takes each device's nets and size from
+build/gds/stretcher.gds), and it measures 159 by 201 um. The script takes each device's nets and size from
 circuit/stretcher.spice and places its fingers in rows by hand. Every row has a gate channel below it and a
 source-drain channel above it, and Metal4 columns join the channels. The input pair is drawn ABBA with dummies
 inside an n-tap and a p-tap ring. The branch mirrors, the pull-up mirror with XM22 at its centre and the VBN

@@ -246,7 +246,7 @@ value (design review X1). Three attempts are recorded, each with held at slow_co
 #. The stretcher's own drawn core of 32902 um2, with short late and lateb lines (42 and 15 fF), on the final
    circuit: 1.89 to 6.40 mV, three seeds above 6 mV. This is the core that is kept.
 
-The row stays on the pending list with the figure of the third attempt.
+The row stays on the pending list with its figures.
 
 A fourth attempt followed the read-loop repair below. With the copy node at twice the current and the
 second-branch mirror back to 8/2 um, held at slow_cold over 20 seeds gives one seed (sample 4) at 11.05 mV and the
