@@ -259,3 +259,12 @@ read stage ran at a quarter of the pull-up node's current, and its pole sat too 
 extracted wiring. XM22 is now half of XM12 and XM24 half of XM23, and the second-branch mirror is back to 8/2 um.
 The stability bench then gives 53.2 degrees for the read loop at fast_hot, and 47.1 degrees for the worst loop
 there (the write loop at 1 uA).
+
+Noise bench read 1931 e at typ
+------------------------------
+The whole CI run after the read-loop repair gave 1931 e of noise at typ. The operating point of the noise bench
+failed, ngspice fell back to a transient start, and the 40 us reference filter of S1 had not settled, so the shaper
+sat at 2.16 V with almost no gain. The cause was the stretcher instance in read. Its pull-up source node between
+XM13 and XM14 has both devices off in read and is held only by leakage, and Newton iteration does not converge on
+it. A 1 TOhm resistor from that node alone to ground let the operating point converge (a debug deck, not kept).
+The bench now sets a 1 TOhm shunt on every node, and the noise row reads 5.02 e at typ (signoff sim noise, typ).
