@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loop_gain import LoopError, largest_gain_db, worst_margin  # noqa: E402
+from traces import TraceError, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit"
@@ -232,22 +233,12 @@ def deck(header, netlist, blocks, parts, loops, wave):
 
 def read_loops(path, names):
     """Frequency and complex loop gain of every loop from the wrdata file."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 4:
-        raise LoopError(f"{path}: too few lines")
-    header = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise LoopError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number")
-    data = np.array(rows)
+    if not Path(path).is_file():
+        raise FileNotFoundError(path)
+    try:
+        header, data = read_table(path)
+    except TraceError as error:
+        raise LoopError(str(error))
     column = {name: index for index, name in enumerate(header)}
     frequency = data[:, 0]
     loops = {}

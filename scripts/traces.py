@@ -14,8 +14,8 @@ def run_folder():
     return os.environ.get("SIGNOFF_DIR", os.getcwd())
 
 
-def read_trace(path, columns):
-    """Return a dict of numpy arrays for the named columns of a wrdata file with vector names."""
+def read_table(path):
+    """Header and numpy rows of a wrdata file with vector names."""
     if not os.path.isfile(path):
         raise TraceError(f"{path}: no such file")
     with open(path) as handle:
@@ -31,14 +31,22 @@ def read_trace(path, columns):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise TraceError(f"{path}:{number}: not a number")
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise TraceError(f"{path}: missing columns {' '.join(missing)}")
     if len(rows) < 2:
         raise TraceError(f"{path}: fewer than two rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise TraceError(f"{path}: values that are not finite")
+    return header, data
+
+
+def read_trace(path, columns):
+    """Return a dict of numpy arrays for the named columns of a transient wrdata file."""
+    header, data = read_table(path)
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise TraceError(f"{path}: missing columns {' '.join(missing)}")
+    if "time" not in header:
+        raise TraceError(f"{path}: no time column")
     if np.any(np.diff(data[:, header.index("time")]) <= 0):
         raise TraceError(f"{path}: time does not increase")
     return {name: data[:, header.index(name)] for name in columns}
