@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout layout-png test signoff channel plot bench check clean crossings
+.PHONY: all rtl layout layout-png test signoff channel plot bench check clean crossings flow
 
 all: rtl layout
 
@@ -42,6 +42,10 @@ channel: rtl layout
 plot: channel
 	$(PYTHON) scripts/plot_channel.py build/signoff/squill.sim.channel/spec/channel/typ/channel_waves.txt \
 	  doc/channel_typ.png --title "Channel bench, typ, schematic"
+
+# Sequencer through OpenROAD-flow-scripts, about 3 CPU minutes; prints its slack, violations and power
+flow:
+	flow/run.sh $(BUILD)/flow
 
 # Shortest bench of each block at the crossings of the ranges, outside CI; rewrites doc/crossings.rst
 crossings: rtl
