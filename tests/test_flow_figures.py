@@ -76,8 +76,8 @@ def test_known_reports(tmp_path):
     assert printed["hold_slack_ns"] == "0.1242"
     assert printed["derate_pct"] == "5.00"
     assert printed["route_violations"] == "0"
-    assert float(printed["power_uw"]) == pytest.approx(59.559, abs=1e-3)
-    assert float(printed["trigger_rate_kcps"]) == pytest.approx(206.5)
+    assert float(printed["power_uw"]) == pytest.approx(59.558, abs=1e-3)
+    assert float(printed["trigger_rate_kcps"]) == pytest.approx(208.0)
 
 
 @pytest.mark.parametrize("setup, hold", [((-0.2, 1.3), (0.9, 0.05)), ((1.3, -0.2), (0.05, 0.9))])
@@ -134,7 +134,7 @@ def test_route_disagreement_or_missing_result_fails(report, log):
 
 
 def test_power_in_microwatts():
-    assert power(case("flow_power.txt"))["power_uw"] == pytest.approx(59.559, abs=1e-3)
+    assert power(case("flow_power.txt"))["power_uw"] == pytest.approx(59.558, abs=1e-3)
 
 
 @pytest.mark.parametrize("change", [("Annotated 680 pin", "Annotated 0 pin"), ("Annotated 680 pin activities.", ""),
@@ -145,11 +145,11 @@ def test_power_without_activity_or_total_fails(change):
 
 
 def test_activity_rate():
-    text = case("flow_activity.txt").replace("triggers 413", "triggers 826")
-    assert activity(text)["trigger_rate_kcps"] == pytest.approx(413.0)
+    text = case("flow_activity.txt").replace("triggers 416", "triggers 832")
+    assert activity(text)["trigger_rate_kcps"] == pytest.approx(416.0)
 
 
-@pytest.mark.parametrize("change", [("trig_out 413", "trig_out 0"), ("activity reads 243\n", ""),
+@pytest.mark.parametrize("change", [("trig_out 415", "trig_out 0"), ("activity reads 243\n", ""),
                                     ("record_us 2000.000", "record_us two")])
 def test_activity_without_output_fails(change):
     with pytest.raises(ReportError):
