@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout layout-png test signoff channel plot bench check clean crossings flow
+.PHONY: all rtl layout layout-png test signoff channel plots bench check clean crossings flow
 
 all: rtl layout
 
@@ -38,14 +38,16 @@ bench: rtl layout
 channel: rtl layout
 	signoff sim $(CONFIG) channel --corner typ
 
-# Needs matplotlib, which CI does not install
-plot: channel
-	$(PYTHON) scripts/plot_channel.py build/signoff/squill.sim.channel/spec/channel/typ/channel_waves.txt \
-	  doc/channel_typ.png --title "Channel bench, typ, schematic"
-
-# Sequencer through OpenROAD-flow-scripts, about 3 CPU minutes; prints its slack, violations and power
-flow:
-	flow/run.sh $(BUILD)/flow
+# Plots of the documents from the run folders of a whole sign-off run (needs matplotlib, which CI does not install)
+RUN ?= $(BUILD)/signoff/squill/spec
+plots:
+	$(PYTHON) scripts/plot_channel.py $(RUN)/channel/typ/channel_waves.txt doc/channel_typ.png \
+	  --title "Channel bench, typ, extracted stretcher"
+	$(PYTHON) scripts/plot_trim.py $(RUN)/peaking/typ doc/trim_codes.png \
+	  --title "Slow shaper at each trim code, typ, schematic, 27 C search"
+	$(PYTHON) scripts/plot_linearity.py doc/held_linearity.png --title "Held peak against charge, linearity bench, extracted stretcher" \
+	  typ=$(RUN)/linearity/typ/linearity_waves.txt slow_cold=$(RUN)/linearity/slow_cold/linearity_waves.txt \
+	  fast_hot=$(RUN)/linearity/fast_hot/linearity_waves.txt
 
 # Shortest bench of each block at the crossings of the ranges, outside CI; rewrites doc/crossings.rst
 crossings: rtl
