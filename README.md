@@ -19,35 +19,34 @@ logic runs on 1.2 V sg13g2 standard cells.
 
 ## Results
 
-The table comes from one whole `.ci/run` on a clean clone (`signoff run signoff/squill.toml`), with the stretcher
-core simulated from its capacitance-only extraction, every other block on the schematic with kit wire loads
-(cparasitic), and the sequencer RTL in d_cosim. signoff labels these rows "schematic", because the other blocks
-are not drawn. The real-number model is not built, so no figure comes from a model. A figure with seeds is the
-worst seed. After that run the stretcher's read loop was given more margin (copy node at twice the current), so the
-stability and held_error figures of the two rows it moved come from single-bench runs of the final core, named
-below the table. Rows that are missed or not built stand in signoff/pending with their reasons.
+The table comes from one whole `.ci/run` on a clean clone of the commit that gave the noise bench its
+operating-point shunt (`signoff run signoff/squill.toml`, then `signoff run signoff/stretcher.toml`). The stretcher
+core is simulated from its capacitance-only extraction, every other block from its schematic with kit wire loads
+(cparasitic), and the sequencer RTL runs in d_cosim. signoff labels these rows "schematic", because the other
+blocks are not drawn. The real-number model was not built at that run, so no figure comes from a model. A figure
+with seeds is the worst seed. Rows that are missed or not built stand in signoff/pending with their reasons.
 
 | Row | Limit | Typ | Worst (corner) | Status |
 |---|---|---|---|---|
-| channel_typ, gain | 114 to 126 uV/e | 120.1 | 120.1 (typ) | met |
-| channel, gain | 114 to 126 uV/e | 120.1 | 119.9 to 120.5 | met |
+| channel_typ, gain | 114 to 126 uV/e | 120.07 | 120.07 (typ) | met |
+| channel, gain | 114 to 126 uV/e | 120.07 | 119.87 (slow_cold) to 120.43 (fast_hot) | met |
 | peaking_time, after the 27 C trim | 0.425 to 0.575 us | 0.501 | 0.518 (fast_hot) | met |
-| held_error, 20 seeds, extracted stretcher | at most 6 mV | 4.65 | see below | see below |
-| droop at 85 C, extracted stretcher | at most 1 mV | 0.021 | 0.041 (slow_cold) | met |
-| linearity | at most 0.5 %FS | 0.063 | 0.077 (slow_cold) | met |
-| noise, estimate from .noise | at most 8 e rms | 5.05 | 5.79 (fast_hot) | met |
+| held_error, 20 seeds, extracted stretcher | at most 6 mV | 3.99 | 11.05 (slow_cold, seed 4) | missed, pending |
+| droop at 85 C, extracted stretcher | at most 1 mV | 0.0064 | 0.0239 (fast_hot) | met |
+| linearity | at most 0.5 %FS | 0.061 | 0.077 (slow_cold) | met |
+| noise, estimate from .noise | at most 8 e rms | 5.02 | 5.75 (fast_hot) | met |
 | pileup_close | 0 reads | 0 | 0 | met |
-| pileup_far | at most 6 mV | 0.88 | 1.41 (slow_cold) | met |
+| pileup_far | at most 6 mV | 0.17 | 0.91 (fast_hot) | met |
 | trigger_threshold, 10 seeds | at most 1000 e | 400 | 500 (fast_hot) | met |
 | power | at most 13 mW | 4.82 | typ only | met |
-| throughput, model (stretch) | at least 50 % | | | model not built |
-| droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.021 | 0.041 (slow_cold) | met |
-| model_agreement | at most 0.5 %FS | | | model not built |
-| stability, 20 loops | at least 45 deg | 45.2 | see below | see below |
+| throughput, model (stretch) | at least 50 % | | | model not built at that run |
+| droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.0064 | 0.0239 (fast_hot) | met |
+| model_agreement | at most 0.5 %FS | | | model not built at that run |
+| stability, 20 loops | at least 45 deg | 52.7 | 47.1 (fast_hot, write loop at 1 uA) | met |
 | startup | at least 5 uA | 10.19 | 7.44 (slow_cold) | met |
-| sequencer_bench, reset_test, flow rows | | | | not built |
-| write_delay (project) | at most 0.17 us | 0.124 | 0.124 (typ) | met |
-| after_long_read (project) | at most 6 mV | 2.25 | 2.54 (fast_hot) | met |
+| sequencer_bench, reset_test, flow rows | | | | not built at that run |
+| write_delay (project) | at most 0.17 us | 0.124 | 0.124 | met |
+| after_long_read (project) | at most 6 mV | 0.91 | 1.15 (fast_hot) | met |
 | long_read (project) | at least 3 us | 3.2 | 3.2 | met |
 | pileup_close_full_scale (project) | 0 reads | 0 | 0 | met |
 | pileup_close_small (project) | 0 reads | 0 | 0 | met |
@@ -58,18 +57,13 @@ below the table. Rows that are missed or not built stand in signoff/pending with
 | bias_loop (project) | at most -1 dB | -2.19 | -2.19 | met |
 | fast_noise (project), estimate from .noise | at most 45 e rms | 11.6 | 13.8 (fast_hot) | met |
 
-In the whole run, held_error read 6.40 mV at slow_cold (3 of 20 seeds above 6 mV, the 5% pulse) and stability
-43.1 degrees at fast_hot (the read loop). On the final core, `signoff sim signoff/squill.toml
-stability` gives 52.7 degrees worst at typ and slow_cold and 47.1 degrees at fast_hot (the write loop at 1 uA), and
-`signoff sim signoff/squill.toml held --corner slow_cold --samples 20` gives one seed at 11.05 mV with the other 19
-within 6 mV, so held_error stays on the pending list. `signoff run signoff/stretcher.toml` gives SIGNOFF PASS: DRC
-and LVS clean, droop 0.0064 to 0.0239 mV on the extracted core alone, and the planted layout fault caught by LVS.
-The crossing table in doc/crossings.rst was made on the drawn core before the read-loop repair.
+The held error misses at one seed of slow_cold only, on the 5% pulse; the other 59 samples lie within 4.2 mV.
+The attempts on it are in doc/failures.rst. `signoff run signoff/stretcher.toml` gave SIGNOFF PASS in the same
+run: DRC and LVS clean, droop 0.0064 to 0.0239 mV on the extracted core alone, and the planted layout fault caught
+by LVS. The squill configuration ended SIGNOFF OPEN with its planted circuit fault caught.
 
-The whole run took about 43 minutes on 8 cores, of which the squill rows took 39 minutes, against an aim of 30.
-The held bench drives the stretcher from the slow shaper itself and costs about 100 CPU minutes for its 60 runs.
-That run stopped after the squill configuration failed, so the stretcher configuration (DRC, LVS, droop on the
-extracted core alone, and its layout fault) was run on its own (`signoff run signoff/stretcher.toml`). The power
+The run took 32.6 minutes on 8 cores (181 CPU minutes), while other simulations shared the machine. The held bench
+drives the stretcher from the slow shaper itself and takes about half of the CPU time for its 60 runs. The power
 figure covers both supplies of the transistor circuits. The sequencer's own switching power is not in it, because
 the logic runs as RTL in d_cosim.
 
@@ -93,7 +87,7 @@ the logic runs as RTL in d_cosim.
 | `make layout` | Draws the stretcher core into build/gds/stretcher.gds from layout/stretcher.py. |
 | `make layout-png` | Renders the drawn core into doc/stretcher_layout.png. |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges, outside CI, and rewrites doc/crossings.rst. |
-| `make plot` | Runs the channel bench at typ and draws doc/channel_typ.png (needs matplotlib). |
+| `make plots` | Draws the plots of doc/ from the run folders of a whole sign-off run (needs matplotlib). |
 
 Sign-off needs the `signoff` tool on the PATH, with ngspice 45 (d_cosim and its Icarus shim), Icarus Verilog
 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
