@@ -57,7 +57,7 @@ with seeds is the worst seed. Rows that are missed or not built stand in signoff
 | bias_loop (project) | at most -1 dB | -2.19 | -2.19 | met |
 | fast_noise (project), estimate from .noise | at most 45 e rms | 11.6 | 13.8 (fast_hot) | met |
 
-The held error misses at one seed of slow_cold only, on the 5% pulse; the other 59 samples lie within 4.2 mV.
+The held error misses at one seed of slow_cold only, on the 5% pulse, and the other 59 samples lie within 5.41 mV.
 The attempts on it are in doc/failures.rst. `signoff run signoff/stretcher.toml` gave SIGNOFF PASS in the same
 run: DRC and LVS clean, droop 0.0064 to 0.0239 mV on the extracted core alone, and the planted layout fault caught
 by LVS. The squill configuration ended SIGNOFF OPEN with its planted circuit fault caught.
