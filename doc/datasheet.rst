@@ -90,7 +90,8 @@ Ports
    * - CLK, RST_N, READ_REQ
      - sequencer inputs
      - 0 to VDDD
-     - 20 MHz clock, asynchronous reset, read hold
+     - 20 MHz clock, reset (asserted at any time, released on a CLK edge from the chip's reset
+       synchroniser while TRIG is low), read hold
    * - VALID, TRIG_OUT, PILEUP
      - sequencer outputs
      - 0 to VDDD

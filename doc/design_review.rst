@@ -311,6 +311,38 @@ with the specification, before it was built. The reviewer worked by hand and fou
      - The row is restated at VALID's rise, 0.8 mV at slow_cold.
      - held (worst error over VALID).
 
+Sequencer flow
+--------------
+
+These cases were found while constraining the sequencer for the OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Bench case
+   * - F1
+     - The sequencer has no reset synchroniser. If RST_N comes straight from a pin, its release can fall inside
+       the recovery window of the 34 flip-flops and leave them in different states.
+     - Degrades start-up
+     - RST_N must be released synchronously to CLK by the chip's reset synchroniser, as the port table states.
+       The SDC gives it the budget of such a source.
+     - flow (recovery slack of 18.7 ns or more under that budget).
+   * - F2
+     - The release of RST_N at the trigger-clocked Gray counter has no clock to be timed against.
+     - Cosmetic
+     - It is bounded to 10 ns, and RST_N must be released while TRIG is low, as the port table states.
+     - flow (bounded path met).
+   * - F3
+     - TRIG is constrained as a 40 ns clock, faster than the fast shaper lets the discriminator fire again.
+     - Cosmetic
+     - None needed. The counter's own path has 38.6 ns of setup slack.
+     - flow.
+
 Crossings
 ---------
 
