@@ -348,6 +348,7 @@ Crossings
 
 Each block's shortest bench ran once at five crossings of the specification's ranges, outside CI: ss at 3.0 V and
 -40 C with typical passives, ff at 3.0 V and 85 C, tt at 3.0 V and 85 C, ss devices with the fast passives, and ff
-devices with the slow passives. Every judged row was met at every crossing, so no block needed mending and no
-crossing became a row of its own. The table and the printed figures are in doc/crossings.rst, and
+devices with the slow passives. A first run, made before the read loop's margin repair, showed the read loop at
+42.7 to 45.0 degrees at three crossings. After the repair every judged row was met at every crossing (worst loop
+48.3 degrees, ff at 3.0 V and 85 C), so no crossing became a row of its own. The table and the printed figures are in doc/crossings.rst, and
 ``make crossings`` writes it again.
