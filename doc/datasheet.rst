@@ -9,6 +9,57 @@ stretcher whose read loop closes through the output buffer, so the amplifier's o
 hold and cancels. A CR-RC² fast shaper and a continuous-time discriminator give the trigger, and the sequencer
 drives the phases.
 
+Block diagram
+-------------
+
+::
+
+   IN ──┬─ CIN ─ S1 CR ─ S2 pole ─ S3 MFB ─ S4 MFB ── SHOUT ─ stretcher ⇄ buffer ── OUT
+        │        └──── TRIM[2:0] scales every time-constant capacitor ─────┘  ▲
+        └─ CFIN ─ fast CR-RC² ─ discriminator ─ level down ─┐       TRK WR RD │
+                                                            ▼                 │
+        CLK RST_N READ_REQ ──────────────────────────▶ sequencer ─ level up ─┘
+                                                            └─▶ VALID TRIG_OUT PILEUP
+
+Operating conditions
+--------------------
+
+The analog path runs from VDD and the sequencer from VDDD. Every row of the results is judged at the three
+corners below, and the crossings of these ranges (for example ss devices at 3.0 V and 85 C) are listed in
+doc/crossings.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Resistors and capacitors
+     - VDD
+     - VDDD
+     - Temperature
+   * - typ
+     - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+   * - fast_hot
+     - ff
+     - bcs
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+
+The input is a charge preamplifier with 25 fF of feedback and a 1 ms decay, which gives 6.41 uV per electron at
+IN, up to 10000 electrons. The trim code is chosen once at 27 C, and code 3 is the untrimmed setting. OUT drives
+5 pF.
+
 Operation
 ---------
 
@@ -56,43 +107,62 @@ Ports
    :header-rows: 1
 
    * - Port
+     - Type
      - Direction
      - Range
      - Function
    * - VDD, VSS
      - supply
+     - in
      - 3.0 to 3.6 V
      - analog supply and ground
    * - VDDD
      - supply
+     - in
      - 1.08 to 1.32 V
      - logic supply
    * - IN
+     - analog
      - in
      - preamplifier DC level, steps up to 64 mV
      - preamplifier output, AC-coupled inside
    * - OUT
+     - analog
      - out
      - 0.4 to 1.6 V into 5 pF
      - held peak while VALID is high
    * - TRIG
+     - logic, VDDD
      - out, to the sequencer
      - 0 to VDDD
      - discriminator output, high from onset
    * - TRK_N, WR_N, RD
+     - logic, VDDD
      - in, from the sequencer
      - 0 to VDDD
      - stretcher phases
    * - TRIM0 to TRIM2
+     - logic, VDDD
      - in
-     - 0 to VDDD, static
+     - static
      - peaking-time trim code, 3 untrimmed
-   * - CLK, RST_N, READ_REQ
-     - sequencer inputs
+   * - CLK
+     - logic, VDDD
+     - sequencer input
+     - 20 MHz
+     - sequencer clock
+   * - RST_N
+     - logic, VDDD
+     - sequencer input
      - 0 to VDDD
-     - 20 MHz clock, reset (asserted at any time, released on a CLK edge from the chip's reset
-       synchroniser while TRIG is low), read hold
+     - reset, asserted at any time, released on a CLK edge from the chip's reset synchroniser while TRIG is low
+   * - READ_REQ
+     - logic, VDDD
+     - sequencer input
+     - 0 to VDDD
+     - holds the read beyond 1 us
    * - VALID, TRIG_OUT, PILEUP
+     - logic, VDDD
      - sequencer outputs
      - 0 to VDDD
      - held value ready, one pulse per trigger, one pulse per discarded pulse
