@@ -5,8 +5,9 @@ BUILD := build
 IVERILOG ?= iverilog
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+VVP ?= vvp
 
-.PHONY: all rtl layout layout-png test signoff channel plot bench check clean crossings
+.PHONY: all rtl layout layout-png test signoff channel plot bench check clean crossings sequencer-bench reset-test
 
 all: rtl layout
 
@@ -15,6 +16,21 @@ rtl: $(BUILD)/sim/sequencer.vvp
 $(BUILD)/sim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# Sequencer bench around the channel model, and the reset test; each builds in its own folder,
+# or in the run folder that signoff gives
+LOGIC_DIR = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/$@)
+
+sequencer-bench:
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -s sequencer_bench -o $(LOGIC_DIR)/sequencer_bench.vvp \
+	  tb/sequencer_bench.sv tb/sequencer_scoreboard.sv model/channel_model.sv rtl/sequencer.sv
+	$(VVP) -n $(LOGIC_DIR)/sequencer_bench.vvp
+
+reset-test:
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -Wall -s reset_test -o $(LOGIC_DIR)/reset_test.vvp tb/reset_test.sv rtl/sequencer.sv
+	$(VVP) -n $(LOGIC_DIR)/reset_test.vvp
 
 # Stretcher core, drawn from the kit's PCells with KLayout's Python module
 layout: $(BUILD)/gds/stretcher.gds
