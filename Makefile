@@ -20,12 +20,14 @@ $(BUILD)/sim/sequencer.vvp: rtl/sequencer.sv
 # Sequencer bench around the channel model, and the reset test; each builds in its own folder,
 # or in the run folder that signoff gives
 LOGIC_DIR = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/$@)
+CHANNEL_MODEL ?= model/channel_model.sv
+BENCH_ARGS ?=
 
 sequencer-bench:
 	@mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) -g2012 -s sequencer_bench -o $(LOGIC_DIR)/sequencer_bench.vvp \
-	  tb/sequencer_bench.sv tb/sequencer_scoreboard.sv model/channel_model.sv rtl/sequencer.sv
-	$(VVP) -n $(LOGIC_DIR)/sequencer_bench.vvp
+	  tb/sequencer_bench.sv tb/sequencer_scoreboard.sv $(CHANNEL_MODEL) rtl/sequencer.sv
+	$(VVP) -n $(LOGIC_DIR)/sequencer_bench.vvp $(BENCH_ARGS)
 
 reset-test:
 	@mkdir -p $(LOGIC_DIR)

@@ -135,9 +135,20 @@ module sequencer_bench;
   task automatic run_pairs();
     int index;
     index = 0;
-    for (int spacing = 50; spacing <= 3000; spacing += 5) pair(spacing, index++);
-    for (int spacing = 551; spacing < 800; spacing++) if (spacing % 5 != 0) pair(spacing, index++);
-    for (int spacing = 1951; spacing < 2200; spacing++) if (spacing % 5 != 0) pair(spacing, index++);
+    for (int spacing = 50; spacing <= 3000; spacing += 5) begin
+      pair(spacing, index);
+      index++;
+    end
+    for (int spacing = 551; spacing < 800; spacing++)
+      if (spacing % 5 != 0) begin
+        pair(spacing, index);
+        index++;
+      end
+    for (int spacing = 1951; spacing < 2200; spacing++)
+      if (spacing % 5 != 0) begin
+        pair(spacing, index);
+        index++;
+      end
   endtask
 
   // An ignored pulse restarts the dead time, so a third pulse 2 us after the first is still ignored
@@ -325,6 +336,7 @@ module sequencer_bench;
       ambiguous_cases[i] = 0;
     end
     if ($test$plusargs("quick")) every = 8;
+    #1;
     rst_n = 1'b0;
     #1;
     board.configure(dut.threshold_e, dut.trigger_delay_ns, dut.trigger_resolve_ns, dut.gain_uv_per_e,
@@ -345,6 +357,12 @@ module sequencer_bench;
 
     report();
     $finish;
+  end
+
+  // A bench that stops making progress must not pass as a silent one
+  initial begin
+    #(50.0e6);
+    $fatal(1, "the bench did not finish within 50 ms of simulated time");
   end
 
 endmodule

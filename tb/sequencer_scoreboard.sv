@@ -50,7 +50,7 @@ module sequencer_scoreboard #(
   bit configured = 0;
 
   task configure(input real threshold, input real delay, input real resolve, input real gain,
-                           input real baseline, input real full_scale);
+                 input real baseline, input real full_scale);
     threshold_e = threshold;
     trigger_delay_ns = delay;
     trigger_resolve_ns = resolve;
@@ -462,23 +462,31 @@ module sequencer_scoreboard #(
     end
   end
 
-  // Unknown outputs, once reset has been asserted
-  logic [5:0] outputs, unknown_before = '0;
+  // Unknown outputs, from 1 ns after the first assertion of reset
+  logic [5:0] outputs, unknown, unknown_before = '0;
   bit out_unknown_before = 0;
+  bit watching = 0;
 
-  always @(trk_n, wr_n, rd, valid, trig_out, pileup) begin
+  task check_outputs();
     outputs = {trk_n, wr_n, rd, valid, trig_out, pileup};
-    if (armed && (^outputs) === 1'bx) begin
-      for (int i = 0; i < 6; i++)
-        if ($isunknown(outputs[5 - i]) && !unknown_before[5 - i]) begin
-          unknown_failures++;
-          fail("unknown", {output_name(i), " is unknown"});
-          unknown_before[5 - i] = 1'b1;
-        end
-    end else unknown_before = '0;
-    if (armed)
-      for (int i = 0; i < 6; i++) if (!$isunknown(outputs[5 - i])) unknown_before[5 - i] = 1'b0;
-  end
+    for (int i = 0; i < 6; i++) begin
+      unknown[5 - i] = (outputs[5 - i] !== 1'b0) && (outputs[5 - i] !== 1'b1);
+      if (unknown[5 - i] && !unknown_before[5 - i]) begin
+        unknown_failures++;
+        fail("unknown", {output_name(i), " is unknown"});
+      end
+    end
+    unknown_before = unknown;
+  endtask
+
+  always @(negedge rst_n)
+    if (!watching) begin
+      #1;
+      watching = 1;
+      check_outputs();
+    end
+
+  always @(trk_n, wr_n, rd, valid, trig_out, pileup) if (watching) check_outputs();
 
   function string output_name(input int i);
     case (i)
@@ -492,7 +500,7 @@ module sequencer_scoreboard #(
   endfunction
 
   always @(negedge clk)
-    if (armed) begin
+    if (watching) begin
       if (out_v != out_v && !out_unknown_before) begin
         unknown_failures++;
         fail("unknown", "OUT is not a number");
