@@ -5,9 +5,8 @@ BUILD := build
 IVERILOG ?= iverilog
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-VVP ?= vvp
 
-.PHONY: all rtl layout layout-png test signoff channel plot bench check clean crossings sequencer-bench reset-test
+.PHONY: all rtl layout layout-png test signoff channel plot bench check clean crossings
 
 all: rtl layout
 
@@ -17,11 +16,14 @@ $(BUILD)/sim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
-# Sequencer bench around the channel model, and the reset test; each builds in its own folder,
-# or in the run folder that signoff gives
+# Sequencer bench around the channel model, and the reset test. Each builds in the run folder that
+# signoff gives, or else in its own folder under build/
 LOGIC_DIR = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/$@)
 CHANNEL_MODEL ?= model/channel_model.sv
 BENCH_ARGS ?=
+VVP ?= vvp
+
+.PHONY: sequencer-bench reset-test
 
 sequencer-bench:
 	@mkdir -p $(LOGIC_DIR)
