@@ -343,6 +343,10 @@ module sequencer_bench;
                     dut.baseline_v, dut.full_scale_v);
     $display("model: threshold %0.1f e, trigger delay %0.2f ns, resolving time %0.2f ns, %0.3f uV/e, baseline %0.4f V",
              dut.threshold_e, dut.trigger_delay_ns, dut.trigger_resolve_ns, dut.gain_uv_per_e, dut.baseline_v);
+    $display("either outcome is allowed for a trigger edge within %0.1f ns of a clock edge or of the release of reset,",
+             board.PHASE_GUARD_NS);
+    $display("and for two photons whose spacing lies within %0.1f ns of the resolving time",
+             board.MERGE_GUARD_NS);
     #(200.0);
     reset_pulse(0.0);
     #(SETTLE_NS);
