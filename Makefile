@@ -16,6 +16,26 @@ $(BUILD)/sim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
+# Sequencer bench around the channel model, and the reset test. Each builds in the run folder that
+# signoff gives, or else in its own folder under build/
+LOGIC_DIR = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/$@)
+CHANNEL_MODEL ?= model/channel_model.sv
+BENCH_ARGS ?=
+VVP ?= vvp
+
+.PHONY: sequencer-bench reset-test
+
+sequencer-bench:
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -s sequencer_bench -o $(LOGIC_DIR)/sequencer_bench.vvp \
+	  tb/sequencer_bench.sv tb/sequencer_scoreboard.sv $(CHANNEL_MODEL) rtl/sequencer.sv
+	$(VVP) -n $(LOGIC_DIR)/sequencer_bench.vvp $(BENCH_ARGS)
+
+reset-test:
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -Wall -s reset_test -o $(LOGIC_DIR)/reset_test.vvp tb/reset_test.sv rtl/sequencer.sv
+	$(VVP) -n $(LOGIC_DIR)/reset_test.vvp
+
 # Stretcher core, drawn from the kit's PCells with KLayout's Python module
 layout: $(BUILD)/gds/stretcher.gds
 
