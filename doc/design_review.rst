@@ -343,6 +343,34 @@ These cases were found while constraining the sequencer for the OpenROAD flow.
      - None needed. The counter's own path has 38.6 ns of setup slack.
      - flow.
 
+Sequencer bench
+---------------
+
+These cases were found while writing the self-checking bench of the sequencer around the channel model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Bench case
+   * - L1
+     - A photon that arrives within the trigger delay plus one cycle before the hold switch opens is seen only
+       after the write, so it is not discarded and adds to the held value. On the model at typ, 165 reads had
+       one, and the worst moved the held value by 0.0051% of full scale.
+     - Degrades margin
+     - None needed. Near threshold a second photon about 14 times the first would be needed to move the peak.
+     - sequencer (late_pileup_reads and late_pileup_worst_pct_fs, those reads held to 0.5% of full scale).
+   * - L2
+     - A reset during read or write goes straight to track with no gap cycle.
+     - None
+     - None needed. RD falls ahead of TRK in the level shifters, so the phases never overlap, and the held
+       value is dropped anyway.
+     - sequencer (reset cases in write, gap, read and dead time).
+
 Crossings
 ---------
 

@@ -268,3 +268,16 @@ sat at 2.16 V with almost no gain. The cause was the stretcher instance in read.
 XM13 and XM14 has both devices off in read and is held only by leakage, and Newton iteration does not converge on
 it. A 1 TOhm resistor from that node alone to ground let the operating point converge (a debug deck, not kept).
 The bench now sets a 1 TOhm shunt on every node, and the noise row reads 5.02 e at typ (signoff sim noise, typ).
+
+Unknown-output check of the sequencer bench never fired
+-------------------------------------------------------
+The bench's check for unknown outputs used ``$isunknown`` on a variable bit-select, which Icarus 13 reported as
+unknown on known bits, so the check was disabled by its own guard and a planted X on a stand-in model went
+unseen. The bench now compares each output with explicit ``!==`` against 0 and 1, and its test with a planted
+X fails as it must (tests of the sequencer bench).
+
+Reset at time zero raced the scoreboard
+---------------------------------------
+The X to 0 edge of RST_N at time zero raced the scoreboard's event control, and a check at time zero saw the
+outputs before the reset had acted. The bench now asserts reset at 1 ns and watches the outputs from 1 ns after
+it.
