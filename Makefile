@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout layout-png test signoff channel plot bench check clean crossings
+.PHONY: all rtl layout layout-png test signoff channel plot bench check clean crossings model throughput
 
 all: rtl layout
 
@@ -42,6 +42,18 @@ channel: rtl layout
 plot: channel
 	$(PYTHON) scripts/plot_channel.py build/signoff/squill.sim.channel/spec/channel/typ/channel_waves.txt \
 	  doc/channel_typ.png --title "Channel bench, typ, schematic"
+
+# Channel model: its fits, agreement and 200 kcps record at one corner, for example: make model CORNER=slow_cold
+CORNER ?= typ
+model: rtl layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Model records at 0.2 to 2 Mcps with the model's typical defaults; the PNG needs matplotlib
+throughput:
+	$(PYTHON) scripts/model_run.py throughput $(BUILD)/model
+	@if $(PYTHON) -c 'import matplotlib' 2>/dev/null; then \
+	  $(PYTHON) scripts/plot_throughput.py $(BUILD)/model/throughput.csv doc/model_throughput.png; \
+	else echo "matplotlib is not installed, so doc/model_throughput.png is not redrawn"; fi
 
 # Shortest bench of each block at the crossings of the ranges, outside CI; rewrites doc/crossings.rst
 crossings: rtl

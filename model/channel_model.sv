@@ -31,11 +31,13 @@ module channel_model (
   real shaper_gain_uv_per_e = 120.0;  // SHOUT peak above its baseline per electron
   real shaper_baseline_v = 0.40;      // SHOUT with no pulse
   real differentiator_tau_ns = 114.7; // S1 pole
+  real differentiator_zero_hz = 0.0;  // S1 zero, at DC because CIN blocks the preamplifier's level
   real real_pole_tau_ns = 114.7;      // S2 pole
   real first_pair_mhz = 1.4453;       // S3 pair
   real first_pair_q = 0.5427;
   real second_pair_mhz = 1.6649;      // S4 pair
   real second_pair_q = 0.7358;
+  real shaper_delay_ns = 0.0;         // the amplifiers' delay, photon arrival to the start of the pulse
   real droop_mv_per_us = 0.002;       // held value in gap and read
   real preamp_decay_us = 1000.0;      // bench preamplifier, 1 uF and 1 kOhm
 
@@ -56,11 +58,13 @@ module channel_model (
     void'($value$plusargs("shaper_gain_uv_per_e=%f", shaper_gain_uv_per_e));
     void'($value$plusargs("shaper_baseline_v=%f", shaper_baseline_v));
     void'($value$plusargs("differentiator_tau_ns=%f", differentiator_tau_ns));
+    void'($value$plusargs("differentiator_zero_hz=%f", differentiator_zero_hz));
     void'($value$plusargs("real_pole_tau_ns=%f", real_pole_tau_ns));
     void'($value$plusargs("first_pair_mhz=%f", first_pair_mhz));
     void'($value$plusargs("first_pair_q=%f", first_pair_q));
     void'($value$plusargs("second_pair_mhz=%f", second_pair_mhz));
     void'($value$plusargs("second_pair_q=%f", second_pair_q));
+    void'($value$plusargs("shaper_delay_ns=%f", shaper_delay_ns));
     void'($value$plusargs("droop_mv_per_us=%f", droop_mv_per_us));
     void'($value$plusargs("preamp_decay_us=%f", preamp_decay_us));
     void'($value$plusargs("track_follow=%d", track_follow));
@@ -68,24 +72,26 @@ module channel_model (
   end
 
   // Slow shaper
-  //   H(s) = s/(s + a) * s/(s + 1/td) * (1/t2)/(s + 1/t2) * w1^2/(s^2 + s w1/q1 + w1^2) * w2^2/(...)
+  //   H(s) = s/(s + a) * (s + z)/(s + 1/td) * (1/t2)/(s + 1/t2) * w1^2/(s^2 + s w1/q1 + w1^2) * w2^2/(...)
   // for a unit step into the preamplifier (decay 1/a), so the response to a photon is
-  //   h(t) = sum_k r_k exp(p_k t),  r_k = p_k C / prod_{j != k} (p_k - p_j),  C = w1^2 w2^2 / t2
-  // scaled so that a lone photon peaks at shaper_gain_uv_per_e. The zero at s = 0 gives the shaper no DC
-  // gain, so the pulses' long undershoot through the preamplifier pole lowers the baseline with rate.
+  //   h(t) = sum_k r_k exp(p_k (t - d)),  r_k = (p_k + z) C / prod_{j != k} (p_k - p_j),  C = w1^2 w2^2 / t2
+  // from the shaper delay d on, scaled so that a lone photon peaks at shaper_gain_uv_per_e. With the zero z
+  // at DC the shaper has no DC gain, so the pulses' long undershoot through the preamplifier pole lowers the
+  // baseline with rate.
   localparam int POLES = 7;
   real pole_re[0:POLES-1], pole_im[0:POLES-1];
   real residue_re[0:POLES-1], residue_im[0:POLES-1];
   real volts_per_electron;  // scale of h(t) per electron
 
-  // Response of one electron dt ns after its photon, with its first and second derivatives in 1/ns
+  // Response of one electron a time after its photon, with its first and second derivatives in 1/ns
   real value, slope, curvature;
 
-  task response(input real dt);
-    real decay, cosine, sine, part_re, part_im;
+  task response(input real since_photon);
+    real dt, decay, cosine, sine, part_re, part_im;
     value = 0.0;
     slope = 0.0;
     curvature = 0.0;
+    dt = since_photon - shaper_delay_ns;
     if (dt > 0.0) begin
       for (int k = 0; k < POLES; k++) begin
         if (pole_im[k] < 0.0) continue;
@@ -144,7 +150,8 @@ module channel_model (
     // Photons whose shaper poles have died out leave only the preamplifier pole, which one state holds
     while (count > 0 && (now - photon_ns[oldest] > MEMORY_NS || count == RECENT)) begin
       tail_v = tail_v * $exp(pole_re[0] * (now - tail_ns))
-             + photon_e[oldest] * volts_per_electron * residue_re[0] * $exp(pole_re[0] * (now - photon_ns[oldest]));
+             + photon_e[oldest] * volts_per_electron * residue_re[0]
+               * $exp(pole_re[0] * (now - photon_ns[oldest] - shaper_delay_ns));
       tail_ns = now;
       oldest = (oldest + 1) % RECENT;
       count = count - 1;
@@ -207,6 +214,7 @@ module channel_model (
 
   task automatic setup_shaper;
     real gain_re, product_re, product_im, difference_re, difference_im, swap, magnitude, best, best_ns;
+    real zero, numerator_re;
     pole_re[0] = -1.0 / (preamp_decay_us * 1e3);
     pole_re[1] = -1.0 / differentiator_tau_ns;
     pole_re[2] = -1.0 / real_pole_tau_ns;
@@ -218,6 +226,7 @@ module channel_model (
     // The differentiator and the real pole share one time constant in the synthesis.
     if ($abs(pole_re[1] - pole_re[2]) < 1e-6 * $abs(pole_re[2])) pole_re[2] = pole_re[2] * (1.0 + 1e-6);
 
+    zero = 2.0 * 3.14159265358979 * differentiator_zero_hz * 1e-9;
     gain_re = 1.0 / real_pole_tau_ns;
     for (int k = 3; k < POLES; k++) gain_re = gain_re * $sqrt(pole_re[k] ** 2 + pole_im[k] ** 2);
 
@@ -234,8 +243,9 @@ module channel_model (
         product_re = swap;
       end
       magnitude = product_re ** 2 + product_im ** 2;
-      residue_re[k] = gain_re * (pole_re[k] * product_re + pole_im[k] * product_im) / magnitude;
-      residue_im[k] = gain_re * (pole_im[k] * product_re - pole_re[k] * product_im) / magnitude;
+      numerator_re = pole_re[k] + zero;
+      residue_re[k] = gain_re * (numerator_re * product_re + pole_im[k] * product_im) / magnitude;
+      residue_im[k] = gain_re * (pole_im[k] * product_re - numerator_re * product_im) / magnitude;
     end
 
     // Peak of a lone photon

@@ -61,6 +61,7 @@ module record_bench;
   end
   always @(negedge valid) if (valid_ns > 0.0) $fdisplay(log, "read %.3f %.3f %.3f %.3f %.7f %.7f", write_ns, read_ns, valid_ns, $realtime,
                                     valid_start_v, out_v);
+  always @(posedge dut.trig) if (rst_n) $fdisplay(log, "edge %.3f", $realtime);
   always @(posedge trig_out) if (rst_n) $fdisplay(log, "trigger %.3f", $realtime);
   always @(posedge pileup) if (rst_n) $fdisplay(log, "pileup %.3f", $realtime);
 
