@@ -84,7 +84,7 @@ def step_response(zeros, poles, gain, times):
 def linear_response(samples, interval, zeros, poles, gain, delay=0.0):
     """Output for an input sampled at a fixed interval, each sample change taken as a step at its midpoint."""
     changes = np.diff(samples, prepend=samples[0])
-    kernel = step_response(zeros, poles, gain, np.arange(len(samples)) * interval - 0.5 * interval - delay)
+    kernel = step_response(zeros, poles, gain, np.arange(len(samples)) * interval + 0.5 * interval - delay)
     size = 1 << (2 * len(samples) - 1).bit_length()
     return np.fft.irfft(np.fft.rfft(changes, size) * np.fft.rfft(kernel, size), size)[:len(samples)]
 
