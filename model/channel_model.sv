@@ -20,31 +20,32 @@ module channel_model (
 );
 
   // Parameters
-  // Defaults are the fits of `signoff sim signoff/squill.toml model --corner typ`. A bench overrides any of
-  // them with a plusarg of the same name.
-  real gain_uv_per_e = 120.0;         // held value per electron at OUT
-  real baseline_v = 0.40;             // held value at zero charge
-  real full_scale_v = 1.2;            // 10000 e
-  real threshold_e = 400.0;           // trigger threshold
-  real trigger_delay_ns = 50.0;       // photon arrival to TRIG rising
-  real trigger_resolve_ns = 100.0;    // time over threshold, closer photons give one TRIG pulse
-  real shaper_gain_uv_per_e = 120.0;  // SHOUT peak above its baseline per electron
-  real shaper_baseline_v = 0.40;      // SHOUT with no pulse
-  real differentiator_tau_ns = 114.7; // S1 pole
-  real differentiator_zero_hz = 0.0;  // S1 zero, at DC because CIN blocks the preamplifier's level
-  real real_pole_tau_ns = 114.7;      // S2 pole
-  real first_pair_mhz = 1.4453;       // S3 pair
-  real first_pair_q = 0.5427;
-  real second_pair_mhz = 1.6649;      // S4 pair
-  real second_pair_q = 0.7358;
-  real shaper_delay_ns = 0.0;         // the amplifiers' delay, photon arrival to the start of the pulse
-  real droop_mv_per_us = 0.002;       // held value in gap and read
-  real preamp_decay_us = 1000.0;      // bench preamplifier, 1 uF and 1 kOhm
+  // Defaults are the typical-corner fits of `signoff sim signoff/squill.toml model --corner typ`, so the model
+  // stands for the channel at typ with the extracted stretcher core. A bench overrides any of them with a
+  // plusarg of the same name, as the model bench does with the fits of each corner.
+  real gain_uv_per_e = 119.963;         // held value per electron at OUT
+  real baseline_v = 0.396056;           // held value at zero charge
+  real full_scale_v = 1.2;              // 10000 e, the specification's full scale
+  real threshold_e = 337.5;             // trigger threshold
+  real trigger_delay_ns = 18.6424;      // photon arrival to TRIG rising, at 5000 e
+  real trigger_resolve_ns = 125.872;    // TRIG width at 5000 e, closer photons give one TRIG pulse
+  real shaper_gain_uv_per_e = 119.856;  // SHOUT peak above its baseline per electron
+  real shaper_baseline_v = 0.396721;    // SHOUT with no pulse
+  real differentiator_tau_ns = 96.0189; // S1 pole
+  real differentiator_zero_hz = 0.0038; // S1 zero, at DC because CIN blocks the preamplifier's level
+  real real_pole_tau_ns = 95.5234;      // S2 pole
+  real first_pair_mhz = 1.3366;         // S3 pair
+  real first_pair_q = 0.535054;
+  real second_pair_mhz = 1.70063;       // S4 pair
+  real second_pair_q = 0.787859;
+  real shaper_delay_ns = 22.3936;       // the amplifiers' delay, photon arrival to the start of the pulse
+  real droop_mv_per_us = -0.000319;     // held value in gap and read, negative when it rises
+  real preamp_decay_us = 1000.0;        // bench preamplifier, 1 uF and 1 kOhm
 
   // Numerical settings, not fitted
-  int track_follow = 1;               // 0 leaves out_v alone in track, which speeds up long records
-  localparam real MEMORY_NS = 5000.0;  // a photon's shaper poles have died out after this, all but the preamplifier's
-  localparam int RECENT = 256;
+  int track_follow = 1;                 // 0 leaves out_v alone in track, which speeds up long records
+  localparam real MEMORY_NS = 5000.0;   // all but the preamplifier's pole have died out after this
+  localparam int RECENT = 256;          // photons within MEMORY_NS, 50 at 10 Mcps
   localparam real CLOCK_NS = 50.0;
   localparam int NEWTON_STEPS = 12;
 

@@ -295,7 +295,7 @@ def fit_stretcher(trace, droop_start=1.0e-6):
 
 # Trigger
 
-def fit_trigger(trace, times, charges, reference_electrons=5000, window=0.4e-6, rise=20e-9):
+def fit_trigger(trace, times, charges, reference_electrons=5000, window=0.45e-6, rise=20e-9):
     """Threshold between the largest charge that never fires and the smallest that fires, with the delay from
     the step's midpoint to TRIG rising and the TRIG width at the reference charge."""
     time = trace["time"]

@@ -30,6 +30,7 @@ def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import NullFormatter
 
     try:
         table = read_table(arguments.table)
@@ -41,19 +42,25 @@ def main():
     accepted.plot(table["rate_mcps"], table["throughput_pct"], "o-", label="read")
     accepted.plot(table["rate_mcps"], table["discarded_pct"], "s--", label="discarded as pile-up")
     accepted.axhline(50, color="grey", linewidth=0.8, linestyle=":")
-    accepted.set_xscale("log")
     accepted.set_xlabel("Poisson rate (Mcps)")
     accepted.set_ylabel("% of input pulses")
     accepted.legend(fontsize=8)
     accepted.grid(alpha=0.3)
 
     shift.plot(table["rate_mcps"], table["baseline_shift_mv"], "o-")
-    shift.set_xscale("log")
     shift.set_xlabel("Poisson rate (Mcps)")
     shift.set_ylabel("held value shift (mV)")
     shift.grid(alpha=0.3)
 
-    figure.suptitle("Channel model, typical fit, 20000 pulses of 500 to 10000 e per rate", fontsize=10)
+    # Rates on a log axis, labelled at the rates that were run
+    for axes in (accepted, shift):
+        axes.set_xscale("log")
+        axes.set_xticks(table["rate_mcps"])
+        axes.set_xticklabels([f"{rate:g}" for rate in table["rate_mcps"]])
+        axes.xaxis.set_minor_formatter(NullFormatter())
+
+    figure.suptitle("Channel model, typical fit, no clipping modelled, 20000 pulses of 500 to 10000 e per rate",
+                    fontsize=10)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=120)
     return 0
