@@ -37,7 +37,8 @@ module record_bench;
         if ($feof(photons)) break;
         $fatal(1, "%s: line %0d is not a time and a charge", photons_path, photon_count + 1);
       end
-      if (photon_ns < $realtime || photon_ns < last_ns) $fatal(1, "%s: photon %0d is out of order", photons_path, photon_count + 1);
+      if (photon_ns < $realtime || photon_ns < last_ns)
+        $fatal(1, "%s: photon %0d is out of order or comes before the reset ends", photons_path, photon_count + 1);
       #(photon_ns - $realtime);
       dut.photon(electrons);
       $fdisplay(log, "photon %.3f %.3f", photon_ns, electrons);
@@ -59,8 +60,10 @@ module record_bench;
     valid_ns = $realtime;
     valid_start_v = out_v;
   end
-  always @(negedge valid) if (valid_ns > 0.0) $fdisplay(log, "read %.3f %.3f %.3f %.3f %.7f %.7f", write_ns, read_ns, valid_ns, $realtime,
-                                    valid_start_v, out_v);
+  always @(negedge valid)
+    if (valid_ns > 0.0)
+      $fdisplay(log, "read %.3f %.3f %.3f %.3f %.7f %.7f", write_ns, read_ns, valid_ns, $realtime,
+                valid_start_v, out_v);
   always @(posedge dut.trig) if (rst_n) $fdisplay(log, "edge %.3f", $realtime);
   always @(posedge trig_out) if (rst_n) $fdisplay(log, "trigger %.3f", $realtime);
   always @(posedge pileup) if (rst_n) $fdisplay(log, "pileup %.3f", $realtime);

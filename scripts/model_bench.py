@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_decks  # noqa: E402
+from model_decks import DeckError  # noqa: E402
 from model_fit import (FitError, agreement_pct, fit_shaper, fit_stretcher, fit_trigger, fit_zero,  # noqa: E402
                        read_ac, transistor_held, SHAPER_NAMES)
 from model_run import ModelError, compile_model, poisson_photons, record_figures, run_model  # noqa: E402
@@ -121,7 +122,7 @@ def main():
         print(f"droop_mv = {record['droop_mv']:.5f}")
         print(f"baseline_shift_mv = {record['baseline_shift_mv']:.4f}")
         print(f"cpu_s = {cpu_seconds():.1f}")
-    except (BenchError, FitError, ModelError) as error:
+    except (BenchError, DeckError, FitError, ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 

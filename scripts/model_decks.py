@@ -88,7 +88,8 @@ def phase_sources(starts, read_times):
         write_start = start + WRITE_DELAY
         read_start = write_start + WRITE_TIME + GAP_TIME
         read_end = read_start + read_time
-        track += [(write_start, 1), (write_start + edge, 0), (read_end + GAP_TIME, 0), (read_end + GAP_TIME + edge, 1)]
+        track += [(write_start, 1), (write_start + edge, 0),
+                  (read_end + GAP_TIME, 0), (read_end + GAP_TIME + edge, 1)]
         write += [(write_start + WRITE_TIME, 1), (write_start + WRITE_TIME + edge, 0),
                   (read_end + GAP_TIME, 0), (read_end + GAP_TIME + edge, 1)]
         read += [(read_start, 0), (read_start + edge, 1), (read_end, 1), (read_end + edge, 0)]
@@ -121,11 +122,16 @@ XSTRETCHER st_in st_hold st_hold drive out trk wr rd trkb wrb rdb vbn vbp vdd 0 
 XBUFFER drive out out vbn vbp vdd 0 output_buffer"""
 
 
+class DeckError(Exception):
+    pass
+
+
 def standard_cells():
     """The kit's standard-cell netlists, for the buffers at the phase inputs."""
     if "PDK_ROOT" not in os.environ:
-        raise KeyError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+        raise DeckError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / \
+        "sg13g2_stdcell.spice"
 
 
 def includes(header, netlist, cells=(), logic=False):

@@ -1,8 +1,4 @@
-"""Runs the real-number channel model in Icarus on a photon list and reads its log.
-
-As a command it runs Poisson records at several rates with the model's own defaults (the typical-corner fit)
-and writes the throughput table, for example: python3 scripts/model_run.py throughput build/model
-"""
+"""Runs the real-number channel model in Icarus on a photon list and reads its log."""
 
 import argparse
 import math
@@ -167,8 +163,9 @@ def throughput_table(directory, rates=THROUGHPUT_RATES_MCPS):
         log = run_model(binary, directory, f"record_{rate:g}mcps", times, charges, {"track_follow": 0})
         figures = record_figures(log, parameters)
         rows.append((rate, figures))
-        print(f"{rate:g} Mcps: throughput {figures['throughput_pct']:.2f} %, discarded {figures['discarded_pct']:.2f} %, "
-              f"baseline shift {figures['baseline_shift_mv']:.2f} mV, droop {figures['droop_mv']:.4f} mV")
+        print(f"{rate:g} Mcps: throughput {figures['throughput_pct']:.2f} %, "
+              f"discarded {figures['discarded_pct']:.2f} %, baseline shift {figures['baseline_shift_mv']:.2f} mV, "
+              f"droop {figures['droop_mv']:.4f} mV")
     lines = ["| Rate (Mcps) | Throughput (%) | Discarded as pile-up (%) | Baseline shift (mV) | Droop in a read (mV) |",
              "|---|---|---|---|---|"]
     for rate, figures in rows:
@@ -184,7 +181,9 @@ def throughput_table(directory, rates=THROUGHPUT_RATES_MCPS):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(
+        description="Poisson records at 0.2 to 2 Mcps with the model's defaults, the typical-corner fit, "
+                    "written as throughput.md and throughput.csv into the folder.")
     parser.add_argument("command", choices=["throughput"])
     parser.add_argument("folder", type=Path)
     arguments = parser.parse_args()

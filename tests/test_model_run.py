@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from model_run import (ModelError, compile_model, poisson_photons, read_log, record_figures,  # noqa: E402
-                       run_model, triggering_photons)
+from model_run import (ModelError, compile_model, model_defaults, poisson_photons, read_log,  # noqa: E402
+                       record_figures, run_model, triggering_photons)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PARAMETERS = {"gain_uv_per_e": 120.0, "baseline_v": 0.4, "trigger_delay_ns": 20.0}
@@ -68,6 +68,13 @@ def test_garbled_or_unfinished_logs_fail(tmp_path):
         read_log(write_log(tmp_path / "unfinished.txt", lines[:-1]))
     with pytest.raises(ModelError):
         read_log(write_log(tmp_path / "miscounted.txt", lines[:-1] + ["end 12500.000 5"]))
+
+
+def test_model_defaults_are_read_from_the_source():
+    defaults = model_defaults()
+    assert 110.0 < defaults["gain_uv_per_e"] < 130.0
+    assert 0.3 < defaults["baseline_v"] < 0.5
+    assert 5.0 < defaults["trigger_delay_ns"] < 100.0
 
 
 def test_poisson_record():
