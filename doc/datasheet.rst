@@ -229,6 +229,136 @@ capacitance-only extraction.
 
    The stretcher core, rendered by ``make layout-png``.
 
+Channel model
+-------------
+
+A real-number SystemVerilog model of the channel (model/channel_model.sv) covers records too long for the
+transistors. It runs in Icarus as a plain event-driven simulation around the RTL sequencer, unchanged. Each
+photon of charge q arriving at time t_i adds the slow shaper's analytic pulse response, so SHOUT is evaluated only
+at the moments that the stretcher and the clock need it.
+
+.. list-table:: Model equations
+   :header-rows: 1
+
+   * - Part
+     - Equation
+   * - Slow shaper
+     - SHOUT(t) = V_S + (G_S / h_max) Σ q_i h(t - t_i - d), where h is the step response of
+       s/(s + a) · (s + z)/(s + 1/τ_d) · (1/τ_2)/(s + 1/τ_2) · Π ω_k² / (s² + s ω_k/Q_k + ω_k²) with a = 1/(1 ms)
+   * - Trigger
+     - TRIG is high while Σ q_i over photons with t_i + D ≤ t < t_i + D + W reaches the threshold Q_th
+   * - Stretcher
+     - the hold follows SHOUT in Track, keeps the peak over Write, and droops at rate r in Gap and Read
+   * - Output
+     - OUT = V_B + (G / G_S) (hold - V_S)
+
+Photons older than 5 us are folded into one state of the preamplifier's tail. The zero z lies at DC, because the
+input capacitor blocks the preamplifier's level, so the shaper has no DC gain and its baseline falls with rate.
+
+The model bench (``signoff sim signoff/squill.toml model``) fits every parameter at each corner from block
+simulations of that corner: the slow shaper stage by stage from one 5000 e step and an .ac run for the zero, the
+stretcher from four pulses and a 3 us read, and the trigger from a staircase of 250 to 600 e and pulses of 1000 to
+10000 e. It then simulates the held peak of the transistors on seven other charges from 500 to 9500 e, which no
+fit uses, runs the model on the same charges, and prints the largest difference as model.agreement_pct. Finally
+it runs a Poisson record of 20000 pulses at 200 kcps with charges spread over the range.
+
+.. list-table:: Model against transistors and at rate (model bench, one run per corner)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Agreement with the transistors (% of full scale)
+     - 0.136
+     - 0.179
+     - 0.020
+   * - Throughput at 200 kcps (%)
+     - 59.51
+     - 59.70
+     - 59.44
+   * - Discarded as pile-up at 200 kcps (%)
+     - 6.90
+     - 6.68
+     - 6.97
+   * - Shift of the held values at 200 kcps (mV)
+     - -58.6
+     - -70.1
+     - -48.0
+   * - Fitted gain (uV/e) and baseline (V)
+     - 119.96, 0.396
+     - 119.84, 0.360
+     - 120.07, 0.432
+   * - Fitted threshold (e), trigger delay (ns)
+     - 337.5, 18.6
+     - 312.5, 21.5
+     - 412.5, 16.5
+
+Note that the held values at rate sit below the low-rate line by the shift in the table, 4.9% of full scale at
+typ and 200 kcps. The shaper has no DC gain, so every pulse's undershoot through the preamplifier's 1 ms tail
+lowers the baseline by the rate times the pulse area. The channel has no baseline restorer, and the specification
+sets no limit on this shift, so it is printed by the model bench and judged by no row. A user who needs absolute
+values at rate must subtract the baseline, which OUT shows in Track.
+
+The model's residual against the transistors is largest at the top of the range (1.6 mV at 9500 e at typ),
+because the phase changes of the stretcher move SHOUT by 0.2 to 1 mV after each read and the block fits never see
+that. The model also has no time walk. The transistors' trigger delay grows from about 19 ns at 5000 e to 50 to
+75 ns near the threshold, and the model takes the 5000 e value throughout.
+
+.. figure:: model_throughput.png
+
+   Throughput, pile-up discards and the shift of the held values against the Poisson rate, from
+   ``make throughput`` (scripts/model_run.py) with the model's typical fit. The model clips nothing, so the
+   shifts at 1 and 2 Mcps lie below the shaper's real output range. The fall of throughput is the dead time,
+   which restarts with every trigger.
+
+.. list-table:: Throughput against rate (model, typical fit, 20000 pulses per rate)
+   :header-rows: 1
+
+   * - Rate (Mcps)
+     - Read (%)
+     - Discarded (%)
+     - Shift of held values (mV)
+   * - 0.2
+     - 59.5
+     - 6.9
+     - -58.6
+   * - 0.5
+     - 27.7
+     - 8.9
+     - -146.1
+   * - 1
+     - 7.6
+     - 5.7
+     - -290.3
+   * - 2
+     - 0.6
+     - 1.2
+     - -537.1
+
+Sequencer verification and flow
+-------------------------------
+
+The sequencer is checked in Icarus by a self-checking testbench around the channel model (tb/). A scoreboard
+works out, from the photon record, READ_REQ, RST_N and the model's public parameters, in which clock cycle each
+trigger is seen and what the state table does with it. It compares TRK_N, WR_N, RD, VALID, TRIG_OUT and PILEUP
+with that prediction in the middle of every cycle, checks that a gap cycle separates write and read and that no
+two phase lines are high together, holds OUT to the model's line within 0.5% of full scale while VALID is high,
+and counts any unknown output after reset as a failure. The run covers 4770 photons: single pulses, pulses at
+1.01 and 0.99 of the threshold, pairs at every spacing from 50 ns to 3 us (1 ns steps across the edges of the
+write window and of re-arm), READ_REQ holds, resets in every phase, and Poisson records from 10 kcps to 1 Mcps.
+Either outcome is accepted only for a trigger edge within 1 ns of a clock edge or of the reset release, and for
+two photons whose spacing lies within 2 ns of the trigger's resolving time. The bench prints how many cases fell
+there. A separate reset test drives every input unknown, asserts reset with the clock running, stopped and
+unknown, and counts the outputs that stay unknown.
+
+The sequencer goes through OpenROAD-flow-scripts (platform ihp-sg13g2) by flow/run.sh (``make flow``). The flow
+repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's sg13g2_stdcell Liberty
+together, with a 5% derate early and late and a 20 MHz clock. The routed block has 200 cells, 34 of them
+flip-flops, in a die of 126.8 by 126.8 um. Its power at typ comes from the routed netlist simulated in Icarus
+with the channel's activity (a 20 MHz clock and Poisson triggers at 200 kcps, 2 ms) and read by OpenSTA. The
+figures of the flow and the sequencer's power are in the results below.
+
 Results
 -------
 
