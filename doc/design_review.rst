@@ -184,6 +184,21 @@ sign-off run. Each case was mended before the corners were closed, because each 
      - The stages sample on the rising and then the falling edge, each with half a period to resolve, and the
        state register takes the trigger at the next rising edge.
      - channel (write_delay_us, 0.124 us at typ).
+   * - B1
+     - The shaper has no DC gain, because the input capacitor blocks the preamplifier's level, so its output
+       averages to the baseline. At a rate r every pulse sits on a baseline lowered by r times the pulse area,
+       and every held peak is low by that much at rate, far beyond 6 mV.
+     - Wrong value flagged valid at rate
+     - Open. A baseline holder (a slow, slew-limited loop from SHOUT to a stage's reference) is planned for
+       after the specification stands. The model shows the shift meanwhile. Its pulse area is 0.28 V us at
+       5000 e, against the hand estimate of 0.39 V us.
+     - model (baseline_shift_mv at 200 kcps: -58.6 mV at typ, -70.1 at slow_cold, -48.0 at fast_hot).
+   * - B2
+     - A pulse above full scale (15000 e) is clipped in the shaper and read with VALID high, at a value inside
+       the range.
+     - Wrong value flagged valid
+     - Open. An over-range flag or discard, as a high-threshold trigger, is planned with B1.
+     - None yet. The channel bench has no over-range pulse, and the model clips nothing.
 
 Review of the trigger path's coupling
 -------------------------------------
