@@ -281,3 +281,23 @@ Reset at time zero raced the scoreboard
 The X to 0 edge of RST_N at time zero raced the scoreboard's event control, and a check at time zero saw the
 outputs before the reset had acted. The bench now asserts reset at 1 ns and watches the outputs from 1 ns after
 it.
+
+Model triggers counted another photon's charge
+----------------------------------------------
+In a first cut of the channel model each photon's trigger window ran in a forked copy of an automatic task, and
+Icarus shared the task's charge variable between overlapping copies, so one photon's window counted another's
+charge. The model now keeps running totals of the charge that has arrived and left the window, scheduled by
+delayed non-blocking assignments. The model's tests of the threshold and of a pair inside the resolving time
+cover it.
+
+Model record of 200 kcps took 6 minutes
+---------------------------------------
+The first Poisson record of 20000 pulses took about 6 minutes in Icarus. The model now uses static tasks, finds
+each peak by Newton steps on the analytic derivative from the best clock-edge sample, and leaves OUT alone in
+track during long records. The record now takes about 33 s, of which the 20 MHz clock alone takes 16 s.
+
+Shaper fit placed its input half a sample late
+----------------------------------------------
+The model bench's step convolution placed each input change half a sample late, about 1 ns per stage. Its test
+with a known input lag of 5 ns measured 9 ns. The convolution now takes each change at its own time, and the test
+reads 5 ns.
