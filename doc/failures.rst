@@ -298,6 +298,6 @@ track during long records. The record now takes about 33 s, of which the 20 MHz 
 
 Shaper fit placed its input half a sample late
 ----------------------------------------------
-The model bench's step convolution placed each input change half a sample late, about 1 ns per stage. Its test
-with a known input lag of 5 ns measured 9 ns. The convolution now takes each change at its own time, and the test
-reads 5 ns.
+The model bench's step convolution placed each input change half a sample late, about 1 ns per stage, which a
+synthetic shaper with a known 5 ns input lag showed as 9 ns. The convolution now takes each change at its own
+time, and a test holds a late step's response to the exact first-order answer.
