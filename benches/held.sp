@@ -48,10 +48,16 @@ XWOUT out 0 cparasitic c=20f
 XSTRETCHER st_in st_hold st_hold drive out trk wr rd trkb wrb rdb vbn vbp vdd 0 stretcher
 XBUFFER drive out out vbn vbp vdd 0 output_buffer
 
+* The stretcher's pull-up source node is held only by leakage outside write, and at one seed of slow_cold the
+* operating point failed and started the shaper from a wrong state. The 1 TOhm shunt on every node gives that
+* node a path to ground, with no effect on 2 us of hold (1 pA at 1 V).
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save st_in out valid rd_logic
-tran 1n 7.2u
+* A 2 ns step moved the held error by 0.06 mV or less against 1 ns on four seeds of slow_cold, for 30% less time.
+tran 2n 7.2u
 linearize st_in out valid rd_logic
 set wr_singlescale
 set wr_vecnames

@@ -252,6 +252,18 @@ A fourth attempt followed the read-loop repair below. With the copy node at twic
 second-branch mirror back to 8/2 um, held at slow_cold over 20 seeds gives one seed (sample 4) at 11.05 mV and the
 other 19 within 6 mV.
 
+The cause of that seed was found in the bench. Its operating point failed, ngspice fell back to a transient start,
+and the run began with S1's filtered reference far from VMID, so SHOUT sat near 1.98 V through the whole run and
+the three held values read 1.977 to 1.983 V. The figure of that seed measured a stuck shaper, not the stretcher.
+The node that stops the operating point is the stretcher's pull-up source between XM13 and XM14, which is held
+only by leakage outside write (as in the noise bench above). The held bench now sets a 1 TOhm shunt on every node,
+and sample 4 at slow_cold converges directly and holds its pulses within 3.95 mV (signoff sim held, slow_cold,
+4 seeds, with the 2 ns step below). The first three attempts were made before the held bench's peak window was
+mended or on other cores, and their figures stand as recorded.
+
+The held bench's step also went from 1 ns to 2 ns. On the same four seeds of slow_cold, the held errors moved by
+0.06 mV or less and the run took 30% less CPU time.
+
 Read loop at 43 degrees at fast_hot on the drawn core
 -----------------------------------------------------
 The whole run on the drawn core gave 43.1 degrees for the read loop at fast_hot, against 45. The copy node of the

@@ -182,6 +182,9 @@ def families(slow_loops, fast_loops):
         parts.append(stretcher_loop(prefix, current))
         loops[f"write_{current}"] = (f"v({prefix}_hold)", f"v({prefix}_sense)", -1)
     parts.append("""
+* The pull-up source node of the stretcher in read is held only by leakage, and the operating point fails
+* without a path to ground. The 1 TOhm shunt on every node gives it one.
+.option rshunt=1e12
 XR_BIAS vdd 0 r_vbn r_vbp r_vmid r_vls r_vth bias
 XR_ST level level level r_drive r_fb 0 0 vdd vdd vdd 0 r_vbn r_vbp vdd 0 stretcher
 XR_BUFFER r_drive r_out r_out r_vbn r_vbp vdd 0 output_buffer
