@@ -28,20 +28,39 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+class Simulation:
+    """One deck running in the run folder, so that independent decks of the bench overlap."""
+
+    def __init__(self, directory, name, text, waves=("waves",)):
+        self.directory = directory
+        self.name = name
+        self.paths = [directory / f"{name}_{wave}.txt" for wave in waves]
+        (directory / f"{name}.sp").write_text(text)
+        for path in self.paths:
+            if path.exists():
+                path.unlink()
+        self.log = open(directory / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=self.log,
+                                        stderr=subprocess.STDOUT)
+
+    def result(self):
+        """Wait for the deck and return the paths of its wave files."""
+        code = self.process.wait()
+        self.log.close()
+        if code != 0 or not all(path.exists() for path in self.paths):
+            raise BenchError(f"ngspice failed on {self.name}.sp, see {self.name}.log")
+        print(f"{self.name} simulated, {cpu_seconds():.1f} CPU seconds so far")
+        return self.paths
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+
 def simulate(directory, name, text, waves=("waves",)):
-    """Run one deck in the run folder and return the paths of its wave files."""
-    deck = directory / f"{name}.sp"
-    paths = [directory / f"{name}_{wave}.txt" for wave in waves]
-    deck.write_text(text)
-    for path in paths:
-        if path.exists():
-            path.unlink()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
-    (directory / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not all(path.exists() for path in paths):
-        raise BenchError(f"ngspice failed on {deck.name}, see {name}.log")
-    print(f"{name} simulated, {cpu_seconds():.1f} CPU seconds so far")
-    return paths
+    return Simulation(directory, name, text, waves).result()
 
 
 def trace(path, columns):
@@ -53,19 +72,25 @@ def trace(path, columns):
 
 def fit(directory, header, netlist):
     """Model parameters from the shaper, trigger and stretcher runs."""
-    shaper_waves, shaper_ac = simulate(directory, "shaper", model_decks.shaper_deck(header, netlist),
-                                       ("waves", "ac"))
-    shaper_trace = trace(shaper_waves, ["in", "xslow_s1out", "xslow_s2out", "xslow_s3out", "shout"])
-    shaper = fit_shaper(shaper_trace, model_decks.SHAPER_STEP, model_decks.SHAPER_ELECTRONS)
-    baseline = float(shaper_trace["shout"][shaper_trace["time"] < model_decks.SHAPER_STEP].mean())
-    zero_hz = fit_zero(*read_ac(shaper_ac))
+    trigger_run = Simulation(directory, "trigger", model_decks.trigger_deck(header, netlist))
+    try:
+        shaper_waves, shaper_ac = simulate(directory, "shaper", model_decks.shaper_deck(header, netlist),
+                                           ("waves", "ac"))
+        shaper_trace = trace(shaper_waves, ["in", "xslow_s1out", "xslow_s2out", "xslow_s3out", "shout"])
+        shaper = fit_shaper(shaper_trace, model_decks.SHAPER_STEP, model_decks.SHAPER_ELECTRONS)
+        baseline = float(shaper_trace["shout"][shaper_trace["time"] < model_decks.SHAPER_STEP].mean())
+        zero_hz = fit_zero(*read_ac(shaper_ac))
 
-    (trigger_waves,) = simulate(directory, "trigger", model_decks.trigger_deck(header, netlist))
-    times, charges = model_decks.trigger_times()
-    trigger = fit_trigger(trace(trigger_waves, ["trig"]), times, charges)
+        # The stretcher deck starts from the shaper's baseline, so it follows the shaper
+        (stretcher_waves,) = simulate(directory, "stretcher",
+                                      model_decks.stretcher_deck(header, netlist, baseline))
+        stretcher = fit_stretcher(trace(stretcher_waves, ["st_in", "out", "valid_logic", "rd_logic"]))
 
-    (stretcher_waves,) = simulate(directory, "stretcher", model_decks.stretcher_deck(header, netlist, baseline))
-    stretcher = fit_stretcher(trace(stretcher_waves, ["st_in", "out", "valid_logic", "rd_logic"]))
+        (trigger_waves,) = trigger_run.result()
+        times, charges = model_decks.trigger_times()
+        trigger = fit_trigger(trace(trigger_waves, ["trig"]), times, charges)
+    finally:
+        trigger_run.stop()
 
     parameters = {
         "gain_uv_per_e": stretcher["stretch_gain"] * shaper["shaper_gain_uv_per_e"],
@@ -95,14 +120,23 @@ def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    agreement_run = None
     try:
         binary = compile_model(directory)
+
+        # The agreement deck uses no fit, so it runs beside the fits and the long record
+        agreement_run = Simulation(directory, "agreement", model_decks.agreement_deck(header, netlist))
         parameters, details = fit(directory, header, netlist)
         for name, value in {**parameters, **details}.items():
             print(f"{name} = {value:.6g}")
 
+        # Long Poisson record at 200 kcps
+        times, charges = poisson_photons(RECORD_RATE_HZ)
+        record = record_figures(run_model(binary, directory, "record", times, charges,
+                                          {**parameters, "track_follow": 0}), parameters)
+
         # Agreement with the transistors on charges that no fit used
-        (agreement_waves,) = simulate(directory, "agreement", model_decks.agreement_deck(header, netlist))
+        (agreement_waves,) = agreement_run.result()
         transistors = transistor_held(trace(agreement_waves, ["st_in", "out", "valid_logic", "rd_logic"]))
         arrivals = [(start + 0.5 * model_decks.STEP_RISE) * 1e9 for start in model_decks.agreement_starts()]
         log = run_model(binary, directory, "agreement", arrivals, model_decks.AGREEMENT_ELECTRONS, parameters)
@@ -112,10 +146,6 @@ def main():
                   f"difference {(held_model - held_transistors) * 1e3:+.3f} mV")
         print(f"agreement_pct = {agreement_pct(model_held, transistors):.4f}")
 
-        # Long Poisson record at 200 kcps
-        times, charges = poisson_photons(RECORD_RATE_HZ)
-        record = record_figures(run_model(binary, directory, "record", times, charges,
-                                          {**parameters, "track_follow": 0}), parameters)
         print(f"record: {record['photons']} photons over {record['record_ms']:.1f} ms, {record['reads']} reads")
         print(f"throughput_pct = {record['throughput_pct']:.3f}")
         print(f"discarded_pct = {record['discarded_pct']:.3f}")
@@ -125,6 +155,9 @@ def main():
     except (BenchError, DeckError, FitError, ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        if agreement_run is not None:
+            agreement_run.stop()
 
 
 if __name__ == "__main__":
