@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout layout-png test signoff channel plots bench check clean crossings flow model throughput
+.PHONY: all rtl layout layout-png test signoff channel plots bench check check-tests check-signoff clean crossings flow model throughput
 
 all: rtl layout
 
@@ -89,13 +89,20 @@ clean:
 	rm -rf $(BUILD)
 
 # Everything that CI runs
+# The tests and the sign-off runs go side by side, because the runs keep every core busy and the tests then
+# cost little wall time. Each one's output is printed whole when it ends.
 check: rtl layout
+	$(MAKE) --no-print-directory -j2 -O check-tests check-signoff
+	signoff lock
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check-tests:
 	$(PYTHON) -m pytest -q tests
+
+check-signoff:
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-	signoff lock
-	@echo "== signoff/pending"
-	@cat signoff/pending
