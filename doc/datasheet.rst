@@ -362,13 +362,204 @@ figures of the flow and the sequencer's power are in the results below.
 Results
 -------
 
-The results of the last sign-off run, with the corner at which each row is worst, are in the table of the README.
-The stretcher core in those runs is its capacitance-only extraction, and every other block is the schematic with
-kit wire loads (cparasitic). No figure comes from a model. The figure below predates the changes of the stretcher
-and the trigger path.
+Every figure below comes from one whole ``.ci/run`` on a clean clone of the final commit, in which
+``signoff run`` ended in SIGNOFF PASS for signoff/squill.toml and signoff/stretcher.toml. "Extracted stretcher"
+means the channel's transistors with the stretcher core from its capacitance-only extraction and every other
+block from its schematic with kit wire loads. A figure with seeds is the worst seed.
+
+.. list-table:: Results of the whole sign-off run of the final commit
+   :header-rows: 1
+   :widths: 30 16 12 22 20
+
+   * - Row
+     - Limit
+     - Typ
+     - Worst (corner)
+     - Source
+   * - channel_typ, gain
+     - 114 to 126 uV/e
+     - 120.07
+     - 120.07 (typ)
+     - extracted stretcher
+   * - channel, gain
+     - 114 to 126 uV/e
+     - 120.07
+     - 119.87 (slow_cold) to 120.43 (fast_hot)
+     - extracted stretcher
+   * - peaking_time, after the 27 C trim
+     - 0.425 to 0.575 us
+     - 0.501
+     - 0.518 (fast_hot)
+     - schematic
+   * - held_error, 20 seeds
+     - at most 6 mV
+     - 3.99
+     - 5.37 (slow_cold)
+     - extracted stretcher
+   * - droop at 85 C
+     - at most 1 mV
+     - 0.0064
+     - 0.0239 (fast_hot)
+     - extracted stretcher
+   * - linearity
+     - at most 0.5 %FS
+     - 0.061
+     - 0.077 (slow_cold)
+     - extracted stretcher
+   * - noise, estimate from .noise
+     - at most 8 e rms
+     - 5.02
+     - 5.75 (fast_hot)
+     - extracted stretcher
+   * - pileup_close
+     - 0 reads
+     - 0
+     - 0
+     - extracted stretcher
+   * - pileup_far
+     - at most 6 mV
+     - 0.17
+     - 0.91 (fast_hot)
+     - extracted stretcher
+   * - trigger_threshold, 10 seeds
+     - at most 1000 e
+     - 400
+     - 500 (fast_hot)
+     - schematic
+   * - power, both supplies of the transistor circuits
+     - at most 13 mW
+     - 4.82
+     - typ only
+     - extracted stretcher
+   * - throughput at 200 kcps (stretch)
+     - at least 50 %
+     - 59.5
+     - 59.4 (fast_hot)
+     - model
+   * - droop_stretch at 85 C (stretch)
+     - at most 0.3 mV
+     - 0.0064
+     - 0.0239 (fast_hot)
+     - extracted stretcher
+   * - model_agreement
+     - at most 0.5 %FS
+     - 0.136
+     - 0.179 (slow_cold)
+     - model against extracted stretcher
+   * - stability, 20 loops
+     - at least 45 deg
+     - 52.7
+     - 47.1 (fast_hot, write loop at 1 uA)
+     - extracted stretcher
+   * - startup
+     - at least 5 uA
+     - 10.19
+     - 7.44 (slow_cold)
+     - schematic
+   * - sequencer_bench
+     - 0 failures
+     - 0
+     - typ only
+     - RTL around the model
+   * - reset_test
+     - 0 unknown outputs
+     - 0
+     - typ only
+     - RTL in Icarus
+   * - flow_setup
+     - at least 0 ns
+     - 4.03 (slow stdcell corner)
+     - 4.03
+     - routed sequencer
+   * - flow_hold
+     - at least 0 ns
+     - 0.124 (fast stdcell corner)
+     - 0.124
+     - routed sequencer
+   * - flow_derate
+     - at least 5 %
+     - 5.00
+     - 5.00
+     - routed sequencer
+   * - flow_violations
+     - 0
+     - 0
+     - 0
+     - routed sequencer
+   * - write_delay (project)
+     - at most 0.17 us
+     - 0.124
+     - 0.124
+     - extracted stretcher
+   * - after_long_read (project)
+     - at most 6 mV
+     - 0.91
+     - 1.15 (fast_hot)
+     - extracted stretcher
+   * - long_read (project)
+     - at least 3 us
+     - 3.2
+     - 3.2
+     - extracted stretcher
+   * - pileup_close_full_scale (project)
+     - 0 reads
+     - 0
+     - 0
+     - extracted stretcher
+   * - pileup_close_small (project)
+     - 0 reads
+     - 0
+     - 0
+     - extracted stretcher
+   * - trigger_floor, 10 seeds (project)
+     - at least 270 e
+     - 350
+     - 300 (slow_cold)
+     - schematic
+   * - trigger_ceiling, 10 seeds (project)
+     - at most 500 e
+     - 400
+     - 500 (fast_hot)
+     - schematic
+   * - trigger_release, 10 seeds (project)
+     - 0 steps
+     - 0
+     - 0
+     - schematic
+   * - trim_code_range (project)
+     - codes 1 to 6
+     - 3
+     - 1 (slow_cold), 6 (fast_hot)
+     - schematic
+   * - bias_loop (project)
+     - at most -1 dB
+     - -2.19
+     - -2.19
+     - schematic
+   * - fast_noise (project), estimate from .noise
+     - at most 45 e rms
+     - 11.6
+     - 13.8 (fast_hot)
+     - schematic
+
+The channel draws 4.82 mW from both supplies at typ, and the routed sequencer adds 59.6 uW with the channel's
+activity, 4.88 mW in all.
 
 .. figure:: channel_typ.png
 
-   The channel bench at the typical corner, on the schematic, from an earlier whole sign-off run: pulses of
-   2000, 5000 and 9000 e, a 5000 e pulse read for 3 us, and a 500 e pulse right after re-arm. The plot is
-   generated by scripts/plot_channel.py from the bench's waveform file.
+   The channel bench at typ from the same run (extracted stretcher): pulses of 2000, 5000 and 9000 e, a 5000 e
+   pulse read for 3.2 us under READ_REQ, and a 500 e pulse 20 ns after re-arm. The short spikes on SHOUT at the
+   start of each track phase are the stretcher's input switch reconnecting the shaper to the amplifier's input,
+   which sits at the held value. In this run they reach 36 to 97 mV and are back within 2 mV of the baseline
+   12 ns after TRK rises. Drawn by scripts/plot_channel.py.
+
+.. figure:: held_linearity.png
+
+   Held peak against charge at the three corners and its residual from the straight line, from the linearity
+   bench of the same run (extracted stretcher). The dashed lines are the 0.5% limit. Drawn by
+   scripts/plot_linearity.py.
+
+.. figure:: trim_codes.png
+
+   The slow shaper's pulse at every trim code, from the trim search of the peaking bench at typ in the same run
+   (schematic, 27 C and 3.3 V). Code 3 is the untrimmed setting. Drawn by scripts/plot_trim.py.

@@ -19,53 +19,58 @@ logic runs on 1.2 V sg13g2 standard cells.
 
 ## Results
 
-The table comes from one whole `.ci/run` on a clean clone of the commit that gave the noise bench its
-operating-point shunt (`signoff run signoff/squill.toml`, then `signoff run signoff/stretcher.toml`). The stretcher
-core is simulated from its capacitance-only extraction, every other block from its schematic with kit wire loads
-(cparasitic), and the sequencer RTL runs in d_cosim. signoff labels these rows "schematic", because the other
-blocks are not drawn. The real-number model was not built at that run, so no figure comes from a model. A figure
-with seeds is the worst seed. Rows that are missed or not built stand in signoff/pending with their reasons.
+The table comes from one whole `.ci/run` on a clean clone of the final commit, in which `signoff run` ended in
+SIGNOFF PASS for both configurations, signoff/squill.toml and signoff/stretcher.toml. The source column says where
+each figure comes from. "Extracted stretcher" means the channel's transistors with the stretcher core taken from
+its capacitance-only extraction and every other block from its schematic with kit wire loads (cparasitic), which
+signoff labels "schematic" because those blocks are not drawn. The sequencer RTL runs in d_cosim in every
+whole-channel bench. A figure with seeds is the worst seed.
 
-| Row | Limit | Typ | Worst (corner) | Status |
+| Row | Limit | Typ | Worst (corner) | Source |
 |---|---|---|---|---|
-| channel_typ, gain | 114 to 126 uV/e | 120.07 | 120.07 (typ) | met |
-| channel, gain | 114 to 126 uV/e | 120.07 | 119.87 (slow_cold) to 120.43 (fast_hot) | met |
-| peaking_time, after the 27 C trim | 0.425 to 0.575 us | 0.501 | 0.518 (fast_hot) | met |
-| held_error, 20 seeds, extracted stretcher | at most 6 mV | 3.99 | 11.05 (slow_cold, seed 4) | missed, pending |
-| droop at 85 C, extracted stretcher | at most 1 mV | 0.0064 | 0.0239 (fast_hot) | met |
-| linearity | at most 0.5 %FS | 0.061 | 0.077 (slow_cold) | met |
-| noise, estimate from .noise | at most 8 e rms | 5.02 | 5.75 (fast_hot) | met |
-| pileup_close | 0 reads | 0 | 0 | met |
-| pileup_far | at most 6 mV | 0.17 | 0.91 (fast_hot) | met |
-| trigger_threshold, 10 seeds | at most 1000 e | 400 | 500 (fast_hot) | met |
-| power | at most 13 mW | 4.82 | typ only | met |
-| throughput, model (stretch) | at least 50 % | | | model not built at that run |
-| droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.0064 | 0.0239 (fast_hot) | met |
-| model_agreement | at most 0.5 %FS | | | model not built at that run |
-| stability, 20 loops | at least 45 deg | 52.7 | 47.1 (fast_hot, write loop at 1 uA) | met |
-| startup | at least 5 uA | 10.19 | 7.44 (slow_cold) | met |
-| sequencer_bench, reset_test, flow rows | | | | not built at that run |
-| write_delay (project) | at most 0.17 us | 0.124 | 0.124 | met |
-| after_long_read (project) | at most 6 mV | 0.91 | 1.15 (fast_hot) | met |
-| long_read (project) | at least 3 us | 3.2 | 3.2 | met |
-| pileup_close_full_scale (project) | 0 reads | 0 | 0 | met |
-| pileup_close_small (project) | 0 reads | 0 | 0 | met |
-| trigger_floor, 10 seeds (project) | at least 270 e | 350 | 300 (slow_cold) | met |
-| trigger_ceiling, 10 seeds (project) | at most 500 e | 400 | 500 (fast_hot) | met |
-| trigger_release, 10 seeds (project) | 0 steps | 0 | 0 | met |
-| trim_code_range (project) | codes 1 to 6 | 3 | 1 (slow_cold), 6 (fast_hot) | met |
-| bias_loop (project) | at most -1 dB | -2.19 | -2.19 | met |
-| fast_noise (project), estimate from .noise | at most 45 e rms | 11.6 | 13.8 (fast_hot) | met |
+| channel_typ, gain | 114 to 126 uV/e | 120.07 | 120.07 (typ) | extracted stretcher |
+| channel, gain | 114 to 126 uV/e | 120.07 | 119.87 (slow_cold) to 120.43 (fast_hot) | extracted stretcher |
+| peaking_time, after the 27 C trim | 0.425 to 0.575 us | 0.501 | 0.518 (fast_hot) | schematic |
+| held_error, 20 seeds | at most 6 mV | 3.99 | 5.37 (slow_cold) | extracted stretcher |
+| droop at 85 C | at most 1 mV | 0.0064 | 0.0239 (fast_hot) | extracted stretcher |
+| linearity | at most 0.5 %FS | 0.061 | 0.077 (slow_cold) | extracted stretcher |
+| noise, estimate from .noise | at most 8 e rms | 5.02 | 5.75 (fast_hot) | extracted stretcher |
+| pileup_close | 0 reads | 0 | 0 | extracted stretcher |
+| pileup_far | at most 6 mV | 0.17 | 0.91 (fast_hot) | extracted stretcher |
+| trigger_threshold, 10 seeds | at most 1000 e | 400 | 500 (fast_hot) | schematic |
+| power, both supplies of the transistor circuits | at most 13 mW | 4.82 | typ only | extracted stretcher |
+| throughput at 200 kcps (stretch) | at least 50 % | 59.5 | 59.4 (fast_hot) | model |
+| droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.0064 | 0.0239 (fast_hot) | extracted stretcher |
+| model_agreement | at most 0.5 %FS | 0.136 | 0.179 (slow_cold) | model against extracted stretcher |
+| stability, 20 loops | at least 45 deg | 52.7 | 47.1 (fast_hot, write loop at 1 uA) | extracted stretcher |
+| startup | at least 5 uA | 10.19 | 7.44 (slow_cold) | schematic |
+| sequencer_bench | 0 failures | 0 | typ only | RTL around the model |
+| reset_test | 0 unknown outputs | 0 | typ only | RTL in Icarus |
+| flow_setup | at least 0 ns | 4.03 (slow stdcell corner) | 4.03 | routed sequencer |
+| flow_hold | at least 0 ns | 0.124 (fast stdcell corner) | 0.124 | routed sequencer |
+| flow_derate | at least 5 % | 5.00 | 5.00 | routed sequencer |
+| flow_violations | 0 | 0 | 0 | routed sequencer |
+| write_delay (project) | at most 0.17 us | 0.124 | 0.124 | extracted stretcher |
+| after_long_read (project) | at most 6 mV | 0.91 | 1.15 (fast_hot) | extracted stretcher |
+| long_read (project) | at least 3 us | 3.2 | 3.2 | extracted stretcher |
+| pileup_close_full_scale (project) | 0 reads | 0 | 0 | extracted stretcher |
+| pileup_close_small (project) | 0 reads | 0 | 0 | extracted stretcher |
+| trigger_floor, 10 seeds (project) | at least 270 e | 350 | 300 (slow_cold) | schematic |
+| trigger_ceiling, 10 seeds (project) | at most 500 e | 400 | 500 (fast_hot) | schematic |
+| trigger_release, 10 seeds (project) | 0 steps | 0 | 0 | schematic |
+| trim_code_range (project) | codes 1 to 6 | 3 | 1 (slow_cold), 6 (fast_hot) | schematic |
+| bias_loop (project) | at most -1 dB | -2.19 | -2.19 | schematic |
+| fast_noise (project), estimate from .noise | at most 45 e rms | 11.6 | 13.8 (fast_hot) | schematic |
 
-The held error misses at one seed of slow_cold only, on the 5% pulse, and the other 59 samples lie within 5.41 mV.
-The attempts on it are in doc/failures.rst. `signoff run signoff/stretcher.toml` gave SIGNOFF PASS in the same
-run: DRC and LVS clean, droop 0.0064 to 0.0239 mV on the extracted core alone, and the planted layout fault caught
-by LVS. The squill configuration ended SIGNOFF OPEN with its planted circuit fault caught.
+The power row covers both supplies of the transistor circuits, with the sequencer's RTL in d_cosim drawing
+nothing. The flow bench prints the sequencer's own power beside it, 59.6 uW at typ from the routed netlist with
+the channel's activity (flow.power_uw), so the channel with its logic draws 4.88 mW. The four planted faults (one
+in the bias circuit, one in the S2 resistor that moves the model's agreement, one in the sequencer's dead time and
+one in the layout script) were each caught in the same run. signoff/pending is empty.
 
-The run took 32.6 minutes on 8 cores (181 CPU minutes), while other simulations shared the machine. The held bench
-drives the stretcher from the slow shaper itself and takes about half of the CPU time for its 60 runs. The power
-figure covers both supplies of the transistor circuits. The sequencer's own switching power is not in it, because
-the logic runs as RTL in d_cosim.
+Note that the held values at rate sit below the low-rate line, by 58.6 mV at typ and 200 kcps in the model,
+because the shaper has no DC gain and the channel has no baseline restorer. No row limits this shift. The
+datasheet explains it.
 
 ## Set-up
 
