@@ -230,7 +230,8 @@ specification, before it was built. The reviewer worked by hand.
        after a burst are missed and not flagged.
      - Degrades margin
      - The gated restorer of T1.
-     - Not run. Long records belong to the channel model, which is not built yet.
+     - Not run. The channel model's trigger is a threshold on the photons' charge and leaves out the
+       discriminator's coupled baseline, so no long record covers this case yet.
    * - T3
      - Larger loads alone leave the discriminator's offset at 1.5 mV, which takes a slow_cold seed under 270 e.
      - Degrades margin
