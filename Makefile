@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout layout-png test signoff channel plots bench check check-tests check-signoff clean crossings flow model throughput
+.PHONY: all rtl layout layout-png test signoff channel plots bench check check-tests clean crossings flow model throughput
 
 all: rtl layout
 
@@ -81,6 +81,10 @@ throughput:
 	  $(PYTHON) scripts/plot_throughput.py $(BUILD)/model/throughput.csv doc/model_throughput.png; \
 	else echo "matplotlib is not installed, so doc/model_throughput.png is not redrawn"; fi
 
+# Sequencer through OpenROAD-flow-scripts, about 3 CPU minutes; prints its slack, violations and power
+flow:
+	flow/run.sh $(BUILD)/flow
+
 # Shortest bench of each block at the crossings of the ranges, outside CI; rewrites doc/crossings.rst
 crossings: rtl
 	$(PYTHON) scripts/crossings.py
@@ -89,10 +93,12 @@ clean:
 	rm -rf $(BUILD)
 
 # Everything that CI runs
-# The tests and the sign-off runs go side by side, because the runs keep every core busy and the tests then
-# cost little wall time. Each one's output is printed whole when it ends.
+# The tests and the sign-off run of each configuration go side by side, because the channel's runs keep every
+# core busy and the others then cost little wall time. Each one's output is printed whole when it ends.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: rtl layout
-	$(MAKE) --no-print-directory -j2 -O check-tests check-signoff
+	$(MAKE) --no-print-directory -j -O check-tests $(addprefix check-signoff/,$(CONFIGS))
 	signoff lock
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -100,9 +106,6 @@ check: rtl layout
 check-tests:
 	$(PYTHON) -m pytest -q tests
 
-check-signoff:
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+check-signoff/%:
+	@echo "== signoff run $*"
+	signoff run $*

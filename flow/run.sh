@@ -9,6 +9,9 @@ reports=$work/reports/ihp-sg13g2/squill_sequencer/base
 
 fail() { echo "flow: $1" >&2; exit 1; }
 
+# The stock flow must run serially, so a parallel make that started this script must not pass its jobs on
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Fresh start, so that no result of an earlier run is taken
 rm -rf "$work"/{logs,objects,reports,results} "$work"/*.txt "$work"/*.vcd "$work"/*.vvp
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" SQUILL_ROOT="$root" \
