@@ -313,3 +313,10 @@ Shaper fit placed its input half a sample late
 The model bench's step convolution placed each input change half a sample late, about 1 ns per stage, which a
 synthetic shaper with a known 5 ns input lag showed as 9 ns. The convolution now takes each change at its own
 time, and a test holds a late step's response to the exact first-order answer.
+
+Flow failed under a parallel make
+---------------------------------
+Once ``make check`` ran the tests and the sign-off runs side by side with ``make -j``, the flow bench stopped
+in its floorplan with "No rule to make target 2_1_floorplan.sdc". The flow script's own make inherited the
+parent's job server through MAKEFLAGS and ran the stock flow's steps out of order. The script now clears
+MAKEFLAGS before it starts the flow, and ``make -j3 flow`` gives the same figures as the serial run.
