@@ -66,8 +66,8 @@ The power row covers both supplies of the transistor circuits, with the sequence
 nothing. The flow bench prints the sequencer's own power beside it, 59.6 uW at typ from the routed netlist with
 the channel's activity (flow.power_uw), so the channel with its logic draws 4.88 mW. The four planted faults (one
 in the bias circuit, one in the S2 resistor that moves the model's agreement, one in the sequencer's dead time and
-one in the layout script) were each caught in the same run. signoff/pending is empty. The whole `.ci/run` took
-29.7 minutes on 8 cores.
+one in the layout script) were each caught in the same run. signoff/pending is empty. Two whole `.ci/run`s of the
+same figures took 29.7 and 31.5 minutes on 8 cores, against an aim of 30.
 
 Note that the held values at rate sit below the low-rate line, by 58.6 mV at typ and 200 kcps in the model,
 because the shaper has no DC gain and the channel has no baseline restorer. No row limits this shift. The
