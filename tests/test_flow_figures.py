@@ -51,8 +51,8 @@ def route_log(count, antennas=0):
 def run(tmp_path, **texts):
     names = {"timing": "timing.txt", "route": "drc.rpt", "route_log": "route.log", "power": "power.txt",
              "activity": "activity.txt"}
-    defaults = {"timing": case("flow_timing.txt"), "route": case("flow_route_drc.rpt"),
-                "route_log": case("flow_route.log"), "power": case("flow_power.txt"),
+    defaults = {"timing": case("flow_timing.txt"), "route": case("flow_route_drc_empty.txt"),
+                "route_log": case("flow_route_log.txt"), "power": case("flow_power.txt"),
                 "activity": case("flow_activity.txt")}
     arguments = [sys.executable, SCRIPT]
     for key, name in names.items():
