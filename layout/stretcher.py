@@ -58,6 +58,8 @@ def parse_schematic(path):
         elif nets[-1] == "cap_cmim":
             devices[name] = {"kind": "cap", "top": nets[0], "bottom": nets[1],
                              "w": float(params["w"].rstrip("u")), "l": float(params["l"].rstrip("u"))}
+        else:
+            raise ValueError(f"{name}: no drawing for model {nets[-1]}")
     return ports, devices
 
 
@@ -167,14 +169,29 @@ def dummy(kind, w, l, net):
 def interleave(groups, order):
     """Fingers in the order of the letters in `order`, one from its group for each letter."""
     queues = {key: list(units) for key, units in groups.items()}
-    return [queues[key].pop(0) for key in order]
+    placed = [queues[key].pop(0) for key in order]
+    left = [key for key, units in queues.items() if units]
+    if left:
+        raise ValueError(f"fingers of {', '.join(left)} left out of the order")
+    return placed
+
+
+def centroid(groups, names):
+    """A mirror-symmetric order of the groups' fingers, outermost name first, so every group is centred."""
+    half = []
+    for name in names:
+        half += [name] * (len(groups[name]) // 2)
+    middle = [name for name in names if len(groups[name]) % 2]
+    if len(middle) > 1:
+        raise ValueError(f"{', '.join(middle)} all have odd finger counts and cannot share one centre")
+    return interleave(groups, half + middle + half[::-1])
 
 
 class Row:
     """Fingers side by side, a gate channel below them and a source-drain channel above."""
 
-    def __init__(self, name, kind, units, well=None, tap=None, x0=0, rings=False):
-        self.name, self.kind, self.units, self.x0, self.rings = name, kind, units, x0, rings
+    def __init__(self, name, kind, units, well=None, tap=None, x0=0, rings=False, axis=None):
+        self.name, self.kind, self.units, self.x0, self.rings, self.axis = name, kind, units, x0, rings, axis
         self.margin = 4000 if rings else 0
         self.well = well or ("VDD" if kind == "pmos" else None)
         self.tap = tap or (self.well if kind == "pmos" else "VSS")
@@ -385,26 +402,38 @@ def build(path):
     ports, devices = parse_schematic(SCHEMATIC)
     core = Core(ports, devices)
 
+    placed = set()
+
     def fingers(name, count=1):
+        if name in placed:
+            raise ValueError(f"{name} is placed twice")
+        placed.add(name)
         return units_of(devices, name, count)
 
-    def group(names, count):
-        return {name: fingers(name, count) for name in names}
+    def matched(names, split, net):
+        """Equal fingers of every name in a common-centroid order, with a dummy of the same size at each end.
 
-    # Branch mirrors, common centroid with dummies at both ends
-    branch = group(["XM4", "XM5", "XM6", "XM7", "XM11"], 2)
-    row_a = [dummy("nmos", 3, 2, "VSS")] + interleave(
-        branch, ["XM4", "XM5", "XM6", "XM7", "XM11", "XM11", "XM7", "XM6", "XM5", "XM4"]) + [dummy("nmos", 3, 2, "VSS")]
+        `split` gives the fingers per multiplier of each name. Where more than one name would have an odd
+        finger count, every finger is halved again, so the fingers stay equal and the order keeps one centre.
+        """
+        split = {name: split[name] if isinstance(split, dict) else split for name in names}
+        if sum(devices[name]["m"] * split[name] % 2 for name in names) > 1:
+            split = {name: 2 * count for name, count in split.items()}
+        groups = {name: fingers(name, split[name]) for name in names}
+        sizes = {(unit.w, unit.l) for units in groups.values() for unit in units}
+        if len(sizes) > 1:
+            raise ValueError(f"fingers of {', '.join(names)} differ in size: {sorted(sizes)}")
+        unit = groups[names[0]][0]
+        return [dummy(unit.kind, unit.w, unit.l, net)] + centroid(groups, names) + [dummy(unit.kind, unit.w, unit.l, net)]
 
-    # VBN units that set the write and read balance: XM40 around XM21 and XM26
-    units = group(["XM21", "XM26", "XM40"], 1)
-    row_b = [dummy("nmos", 1, 8, "VSS")] + interleave(
-        units, ["XM40", "XM21", "XM40", "XM26", "XM40"]) + [dummy("nmos", 1, 8, "VSS")]
+    # branch mirrors
+    row_a = matched(["XM4", "XM5", "XM6", "XM7", "XM11"], 2, "VSS")
+
+    # VBN units that set the write and read balance, XM21 and XM26 ABBA inside XM40
+    row_b = matched(["XM40", "XM21", "XM26"], 1, "VSS")
 
     # read mirror with its switch beside it, so the node between them stays small
-    read = {"XM23": fingers("XM23", 2), "XM24": fingers("XM24")}
-    row_c = [dummy("nmos", 2, 4, "VSS")] + interleave(read, ["XM23", "XM24", "XM23"]) + \
-        [dummy("nmos", 2, 4, "VSS")] + fingers("XM25")
+    row_c = matched(["XM23", "XM24"], {"XM23": 2, "XM24": 1}, "VSS") + fingers("XM25")
 
     # NMOS switches and the pull-down, the hold side first
     row_d = []
@@ -412,19 +441,12 @@ def build(path):
         row_d += fingers(name)
 
     # second-branch mirror and tail source
-    turn = group(["XM8", "XM9", "XM10"], 2)
-    row_e = [dummy("pmos", 4, 2, "VDD")] + interleave(turn, ["XM8", "XM9", "XM10", "XM10", "XM9", "XM8"]) + \
-        [dummy("pmos", 4, 2, "VDD")] + fingers("XM3")
+    row_e = matched(["XM8", "XM9", "XM10"], 2, "VDD") + fingers("XM3")
 
     # pull-up mirror with XM22 at its centre, the read reference with its switch, and the pull-up's own
     # supply switch and clamp, so the pull-up, lift and source nodes stay within this row
-    pullup = group(["XM12", "XM13", "XM22"], 1)
-    order = ["XM13", "XM13", "XM13", "XM12", "XM22", "XM12", "XM13", "XM13", "XM13"]
-    reference = group(["XM27", "XM28"], 1)
-    row_f = [dummy("pmos", 2, 1, "VDD")] + interleave(pullup, order) + [dummy("pmos", 2, 1, "VDD")] + \
-        fingers("XM14") + \
-        [dummy("pmos", 4, 8, "VDD")] + interleave(reference, ["XM27", "XM27", "XM28", "XM27", "XM27"]) + \
-        [dummy("pmos", 4, 8, "VDD")] + fingers("XM29") + fingers("XM48")
+    row_f = matched(["XM13", "XM12", "XM22"], 1, "VDD") + fingers("XM14") + \
+        matched(["XM27", "XM28"], 1, "VDD") + fingers("XM29") + fingers("XM48")
 
     # PMOS switches, the hold side first
     row_g = []
@@ -432,17 +454,24 @@ def build(path):
         row_g += fingers(name)
 
     # input pair, ABBA with dummies, in its own well
-    pair = group(["XM1", "XM2"], 2)
-    row_i = [dummy("pmos", 4, 0.5, "tail")] + interleave(pair, ["XM1", "XM2", "XM2", "XM1"]) + \
-        [dummy("pmos", 4, 0.5, "tail")]
+    row_i = matched(["XM1", "XM2"], 2, "tail")
+
+    # one-way diode in its own well on the charge node
+    row_h = fingers("XM41")
+
+    # A transistor named in no row above is a switch added to the schematic. It goes at the end of the
+    # pull-up row (PMOS) or the NMOS switch row, next to the switches it most likely joins.
+    for name, device in devices.items():
+        if device["kind"] != "cap" and name not in placed:
+            (row_f if device["kind"] == "pmos" else row_d).extend(fingers(name))
 
     # Rows follow the signal: read stage, VBN units, pull-up, diode, second branch, first branch, pair, then
     # the switch rows under the capacitors, so the hold node stays within the top-left corner.
     axis = 15000
     rows = [Row("c", "nmos", row_c), Row("b", "nmos", row_b), Row("f", "pmos", row_f),
-            Row("h", "pmos", fingers("XM41"), well="charge", tap="charge"),
+            Row("h", "pmos", row_h, well="charge", tap="charge", rings=True),
             Row("e", "pmos", row_e), Row("a", "nmos", row_a),
-            Row("i", "pmos", row_i, well="tail", tap="tail", rings=True),
+            Row("i", "pmos", row_i, well="tail", tap="tail", rings=True, axis=axis),
             Row("d", "nmos", row_d), Row("g", "pmos", row_g)]
 
     # The hold track is the lowest of its channel, between the tap strip and the supply track, and runs
@@ -461,10 +490,10 @@ def build(path):
 
     y = 0
     for row in rows:
-        if row.rings:
+        if row.axis is not None:
             for unit in row.units:
                 unit.build(core.drawing)
-            row.x0 = axis - (sum(unit.width for unit in row.units) + GAP * (len(row.units) - 1)) // 2
+            row.x0 = row.axis - (sum(unit.width for unit in row.units) + GAP * (len(row.units) - 1)) // 2
         y = core.build_row(row, y)
     right = max(row.x1 for row in rows) + 4000
 
@@ -482,10 +511,13 @@ def build(path):
     core.wire("VSS", *drive_ground)
     core.finish_columns()
 
-    # the stretcher's TRK port has no device in this core
+    # ports with no device in this core (TRK) get a labelled stub each
     x = right + len(core.column_x) * COLUMN_PITCH
-    core.drawing.box("Metal4", x - PAD // 2, 0, x + PAD // 2, 3000)
-    core.drawing.label("Metal4", x, 1500, "TRK")
+    for net in core.ports:
+        if net not in core.column_x:
+            core.drawing.box("Metal4", x - PAD // 2, 0, x + PAD // 2, 3000)
+            core.drawing.label("Metal4", x, 1500, net)
+            x += COLUMN_PITCH
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
     core.drawing.layout.write(path)
