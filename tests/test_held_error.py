@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), os.pardir, "scripts"))
 
-from held_error import held_errors  # noqa: E402
+from held_error import held_errors, input_heights  # noqa: E402
 from traces import TraceError, read_trace  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), os.pardir, "scripts", "held_error.py")
@@ -50,22 +50,17 @@ def run(path, nominal=NOMINAL):
     return subprocess.run([sys.executable, SCRIPT, path, *nominal], capture_output=True, text=True)
 
 
-def errors_of(trace, **options):
-    return held_errors(trace, HEIGHTS, STEP_LEAD, **options)
-
-
 def figures(output):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines())}
 
 
 def test_known_errors_and_signs():
-    results = errors_of(synthetic([0.002, -0.004]))
-    assert [round(peak, 4) for peak, _, _, _ in results] == [0.52, 1.54]
-    assert [round(height, 4) for _, height, _, _ in results] == HEIGHTS
+    results = held_errors(synthetic([0.002, -0.004]))
+    assert [round(peak, 4) for peak, _, _ in results] == [0.52, 1.54]
+    assert results[0][1] == pytest.approx(0.002, abs=1e-6)
+    assert results[1][1] == pytest.approx(0.004, abs=1e-6)
     assert results[0][2] == pytest.approx(0.002, abs=1e-6)
-    assert results[1][2] == pytest.approx(0.004, abs=1e-6)
-    assert results[0][3] == pytest.approx(0.002, abs=1e-6)
-    assert results[1][3] == pytest.approx(-0.004, abs=1e-6)
+    assert results[1][2] == pytest.approx(-0.004, abs=1e-6)
 
 
 @pytest.mark.parametrize("errors, worst", [([0.001, 0.003], 3.0), ([0.003, 0.001], 3.0), ([-0.005, 0.002], 5.0)])
@@ -80,10 +75,10 @@ def test_worst_pulse_in_either_order(tmp_path, errors, worst):
 
 
 def test_window_excludes_settling_before_valid():
-    results = errors_of(synthetic([0.001, 0.001], settle=0.050))
-    assert results[0][2] == pytest.approx(0.050, abs=1e-6)
-    results = errors_of(synthetic([0.001, 0.001], settle=None))
-    assert results[0][2] == pytest.approx(0.001, abs=1e-6)
+    results = held_errors(synthetic([0.001, 0.001], settle=0.050))
+    assert results[0][1] == pytest.approx(0.050, abs=1e-6)
+    results = held_errors(synthetic([0.001, 0.001], settle=None))
+    assert results[0][1] == pytest.approx(0.001, abs=1e-6)
 
 
 def test_sample_point_is_late_in_read():
@@ -91,21 +86,21 @@ def test_sample_point_is_late_in_read():
     reading = trace["rd_logic"] > 0.6
     late = trace["time"] >= 0.2e-6 + 0.8e-6 + 0.9e-6
     trace["out"][reading & late & (trace["time"] < 2e-6)] = 0.52 + 0.010
-    results = errors_of(trace)
-    assert results[0][3] == pytest.approx(0.0, abs=1e-6)
-    assert results[0][2] == pytest.approx(0.010, abs=1e-6)
+    results = held_errors(trace)
+    assert results[0][2] == pytest.approx(0.0, abs=1e-6)
+    assert results[0][1] == pytest.approx(0.010, abs=1e-6)
 
 
 def test_tail_of_earlier_pulse_before_write_is_ignored():
     trace = synthetic([0.001, -0.002])
-    tail = (trace["time"] > 2.1e-6) & (trace["time"] < 3.15e-6)
+    tail = (trace["time"] > 2.1e-6) & (trace["time"] < 3.25e-6)
     trace["st_in"][tail] = 1.9
-    results = errors_of(trace)
+    results = held_errors(trace)
     assert results[1][0] == pytest.approx(1.54, abs=1e-4)
-    assert results[1][3] == pytest.approx(-0.002, abs=1e-6)
+    assert results[1][2] == pytest.approx(-0.002, abs=1e-6)
     tail = (trace["time"] > 3.5e-6) & (trace["time"] < 3.6e-6)
     trace["st_in"][tail] = 1.9
-    assert errors_of(trace, tolerance=0.5)[1][0] == pytest.approx(1.9, abs=1e-6)
+    assert held_errors(trace)[1][0] == pytest.approx(1.9, abs=1e-6)
 
 
 def test_missing_file_fails(tmp_path):
@@ -137,6 +132,13 @@ def test_no_valid_window_fails(tmp_path):
     assert "=" not in result.stdout
 
 
+def test_known_input_heights():
+    assert input_heights(synthetic([0.002, -0.004]), HEIGHTS, STEP_LEAD) == pytest.approx(HEIGHTS, abs=1e-4)
+    trace = synthetic([0.0, 0.0])
+    trace["st_in"] = 0.4 + 1.15 * (trace["st_in"] - 0.4)
+    assert input_heights(trace, HEIGHTS, STEP_LEAD) == pytest.approx([1.15 * h for h in HEIGHTS], abs=1e-4)
+
+
 def flat(level):
     """Phases as in the synthetic trace, with the input and OUT standing at one level throughout."""
     trace = synthetic([0.0, 0.0])
@@ -161,7 +163,7 @@ def test_input_stuck_after_first_pulse_fails():
     trace["st_in"][stuck] = 1.98
     trace["out"][stuck] = 1.98
     with pytest.raises(TraceError, match="nominal"):
-        errors_of(trace)
+        input_heights(trace, HEIGHTS, STEP_LEAD)
 
 
 @pytest.mark.parametrize("scale", [0.5, 2.0])
@@ -169,21 +171,14 @@ def test_pulse_off_its_nominal_height_fails(scale):
     trace = synthetic([0.001, 0.001])
     trace["st_in"] = 0.4 + scale * (trace["st_in"] - 0.4)
     with pytest.raises(TraceError, match="nominal"):
-        errors_of(trace)
+        input_heights(trace, HEIGHTS, STEP_LEAD)
 
 
-def test_height_within_tolerance_passes():
-    trace = synthetic([0.001, 0.001])
-    trace["st_in"] = 0.4 + 1.15 * (trace["st_in"] - 0.4)
-    results = errors_of(trace)
-    assert results[1][1] == pytest.approx(1.15 * 1.14, abs=1e-4)
-
-
-def test_pulse_count_against_nominal_fails(tmp_path):
+@pytest.mark.parametrize("electrons", [["9500", "1000"], ["1000", "9500", "500"]])
+def test_pulses_against_nominal_in_wrong_order_or_count_fail(tmp_path, electrons):
     path = tmp_path / "held_trace.txt"
     write(path, synthetic([0.001, 0.001]))
-    result = run(str(path), ["--electrons", "1000", "9500", "500", "--volts-per-electron", "120e-6",
-                             "--step-lead", "0.8e-6"])
+    result = run(str(path), ["--electrons", *electrons, "--volts-per-electron", "120e-6", "--step-lead", "0.8e-6"])
     assert result.returncode != 0
     assert "=" not in result.stdout
 
