@@ -8,7 +8,9 @@ Squill stretcher held error, 100, 5 and 10 percent pulses from the untrimmed slo
 
 * The stretcher sees the shaper's own pulse, which peaks 0.43 us after the step at fast_hot and 0.63 us at
 * slow_cold. The phases keep the channel's timing from the step (write 0.1 to 0.75 us, read from 0.8 us).
-.param start=0.2u period=2.5u
+* The next step follows 0.2 us after each read. A 2.5 us period moved no held error by more than 0.01 mV on
+* seeds 1 and 2 of slow_cold with the extracted stretcher, and took 18% more time.
+.param start=0.2u period=2.0u
 .param write_delay=0.1u write_time=0.65u gap_time=50n read_time=1u
 
 * bias block
@@ -57,7 +59,7 @@ XBUFFER drive out out vbn vbp vdd 0 output_buffer
 set num_threads=1
 save st_in out valid rd_logic
 * A 2 ns step moved the held error by 0.06 mV or less against 1 ns on four seeds of slow_cold, for 30% less time.
-tran 2n 7.2u
+tran 2n 6.1u
 linearize st_in out valid rd_logic
 set wr_singlescale
 set wr_vecnames
