@@ -7,12 +7,15 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), os.pardir, "scripts"))
 
-from held_error import held_errors  # noqa: E402
+from held_error import held_errors, input_heights  # noqa: E402
 from traces import TraceError, read_trace  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), os.pardir, "scripts", "held_error.py")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 COLUMNS = ["time", "st_in", "out", "valid", "rd_logic"]
+HEIGHTS = [0.12, 1.14]
+STEP_LEAD = 0.8e-6
+NOMINAL = ["--electrons", "1000", "9500", "--volts-per-electron", "120e-6", "--step-lead", "0.8e-6"]
 
 
 def synthetic(errors, settle=None):
@@ -43,8 +46,8 @@ def write(path, trace):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def run(path):
-    return subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
+def run(path, nominal=NOMINAL):
+    return subprocess.run([sys.executable, SCRIPT, path, *nominal], capture_output=True, text=True)
 
 
 def figures(output):
@@ -125,5 +128,64 @@ def test_no_valid_window_fails(tmp_path):
     path = tmp_path / "held_trace.txt"
     write(path, trace)
     result = run(str(path))
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_known_input_heights():
+    assert input_heights(synthetic([0.002, -0.004]), HEIGHTS, STEP_LEAD) == pytest.approx(HEIGHTS, abs=1e-4)
+    trace = synthetic([0.0, 0.0])
+    trace["st_in"] = 0.4 + 1.15 * (trace["st_in"] - 0.4)
+    assert input_heights(trace, HEIGHTS, STEP_LEAD) == pytest.approx([1.15 * h for h in HEIGHTS], abs=1e-4)
+
+
+def flat(level):
+    """Phases as in the synthetic trace, with the input and OUT standing at one level throughout."""
+    trace = synthetic([0.0, 0.0])
+    trace["st_in"][:] = level
+    trace["out"][:] = level
+    return trace
+
+
+@pytest.mark.parametrize("level", [0.4, 1.98])
+def test_flat_or_stuck_input_fails(tmp_path, level):
+    path = tmp_path / "held_trace.txt"
+    write(path, flat(level))
+    result = run(str(path))
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "nominal" in result.stderr
+
+
+def test_input_stuck_after_first_pulse_fails():
+    trace = synthetic([0.001, 0.001])
+    stuck = trace["time"] > 2.0e-6
+    trace["st_in"][stuck] = 1.98
+    trace["out"][stuck] = 1.98
+    with pytest.raises(TraceError, match="nominal"):
+        input_heights(trace, HEIGHTS, STEP_LEAD)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_pulse_off_its_nominal_height_fails(scale):
+    trace = synthetic([0.001, 0.001])
+    trace["st_in"] = 0.4 + scale * (trace["st_in"] - 0.4)
+    with pytest.raises(TraceError, match="nominal"):
+        input_heights(trace, HEIGHTS, STEP_LEAD)
+
+
+@pytest.mark.parametrize("electrons", [["9500", "1000"], ["1000", "9500", "500"]])
+def test_pulses_against_nominal_in_wrong_order_or_count_fail(tmp_path, electrons):
+    path = tmp_path / "held_trace.txt"
+    write(path, synthetic([0.001, 0.001]))
+    result = run(str(path), ["--electrons", *electrons, "--volts-per-electron", "120e-6", "--step-lead", "0.8e-6"])
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_nominal_values_are_required(tmp_path):
+    path = tmp_path / "held_trace.txt"
+    write(path, synthetic([0.001, 0.001]))
+    result = run(str(path), [])
     assert result.returncode != 0
     assert "=" not in result.stdout
