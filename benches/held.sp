@@ -48,16 +48,37 @@ XWOUT out 0 cparasitic c=20f
 XSTRETCHER st_in st_hold st_hold drive out trk wr rd trkb wrb rdb vbn vbp vdd 0 stretcher
 XBUFFER drive out out vbn vbp vdd 0 output_buffer
 
-* The stretcher's pull-up source node is held only by leakage outside write, and at one seed of slow_cold the
-* operating point failed and started the shaper from a wrong state. The 1 TOhm shunt on every node gives that
-* node a path to ground, with no effect on 2 us of hold (1 pA at 1 V).
-.option rshunt=1e12
-
 .control
 set num_threads=1
-save st_in out valid rd_logic
+save st_in out valid rd_logic xstretcher.up
 * A 2 ns step moved the held error by 0.06 mV or less against 1 ns on four seeds of slow_cold, for 30% less time.
 tran 2n 7.2u
+
+* read stage's up node against OUT 5 ns before each read starts, at 1.0, 3.5 and 6.0 us
+meas tran up_1 find v(xstretcher.up) at=0.995u
+meas tran out_1 find v(out) at=0.995u
+meas tran up_2 find v(xstretcher.up) at=3.495u
+meas tran out_2 find v(out) at=3.495u
+meas tran up_3 find v(xstretcher.up) at=5.995u
+meas tran out_3 find v(out) at=5.995u
+let up_offset_1 = (up_1 - out_1)*1e3
+let up_offset_2 = (up_2 - out_2)*1e3
+let up_offset_3 = (up_3 - out_3)*1e3
+let up_offset = abs(up_offset_1)
+if abs(up_offset_2) > up_offset
+  let up_offset = abs(up_offset_2)
+end
+if abs(up_offset_3) > up_offset
+  let up_offset = abs(up_offset_3)
+end
+if up_offset >= 0
+  echo "up_offset_1_mv = $&up_offset_1"
+  echo "up_offset_2_mv = $&up_offset_2"
+  echo "up_offset_3_mv = $&up_offset_3"
+  echo "up_offset_mv = $&up_offset"
+else
+  echo "up_offset_mv = fail"
+end
 linearize st_in out valid rd_logic
 set wr_singlescale
 set wr_vecnames

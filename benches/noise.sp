@@ -23,9 +23,6 @@ XLOAD_BUFFER load_drive load_out load_out vbn vbp vdd 0 output_buffer
 CLOAD load_out 0 5p
 
 * Stretcher in read, hold node held, loop closed through the buffer
-* In read the pull-up source node between XM13 and XM14 is held only by leakage, and the operating
-* point fails without a path to ground. The 1 TOhm shunt on every node gives it one, six decades above
-* the largest resistor of the channel.
 VHOLD read_hold 0 dc 1.0 ac 1
 XREAD read_hold read_hold read_hold read_drive read_out 0 0 high high high 0 vbn vbp vdd 0 stretcher
 XREAD_BUFFER read_drive read_out read_out vbn vbp vdd 0 output_buffer
@@ -42,8 +39,6 @@ CWRITE write_out 0 5p
 IPROBE 0 rtest dc 0 ac 1
 XRTEST rtest 0 0 rppd w=1u l=389u
 CRTEST rtest 0 10p
-
-.option rshunt=1e12
 
 .control
 set num_threads=1

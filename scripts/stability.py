@@ -144,16 +144,60 @@ C{prefix}_LOAD {prefix}_shout 0 100f
 """
 
 
-def stretcher_loop(prefix, hold_current):
-    """Write loop broken at SENSE, with a bench current drawn from the hold node."""
+# Stretcher loops, each broken at SENSE with a bench current at the hold node. The write current falls
+# towards zero at the peak, where the held value forms, so the sweep starts at 0.1 uA.
+LEVELS = (0.4, 1.0, 1.6)
+WRITE_CURRENTS = (0.1e-6, 0.3e-6, 1e-6, 10e-6, 22e-6)
+TRACK_CURRENTS = (0.1e-6, 0.3e-6, 1e-6, 10e-6)
+
+# Phase pins TRK WR RD TRKB WRB RDB
+PHASES = {"write": "0 vdd 0 vdd 0 vdd", "track": "vdd vdd 0 0 0 vdd"}
+
+
+def current_name(current):
+    """Current in a figure name, as 0p3u for 0.3 uA and 22u for 22 uA."""
+    return f"{current * 1e6:.3g}".replace(".", "p") + "u"
+
+
+def level_name(level):
+    """Level in a figure name, as 1p0v for 1.0 V."""
+    return f"{level:.1f}".replace(".", "p") + "v"
+
+
+def stretcher_loop(prefix, phase, level, current, direction):
+    """Stretcher loop in write or track, with the hold node sourced (pull-up) or sunk (pull-down)."""
+    if direction == "source":
+        load = f"I{prefix}_LOAD {prefix}_hold 0 {current:g}"
+    else:
+        load = f"I{prefix}_LOAD 0 {prefix}_hold {current:g}"
     return f"""
 X{prefix}_BIAS vdd 0 {prefix}_vbn {prefix}_vbp {prefix}_vmid {prefix}_vls {prefix}_vth bias
-X{prefix}_ST level {prefix}_hold {prefix}_sense {prefix}_drive {prefix}_out 0 vdd 0 vdd 0 vdd {prefix}_vbn {prefix}_vbp vdd 0 stretcher
+V{prefix}_LEVEL {prefix}_level 0 {level:g}
+X{prefix}_ST {prefix}_level {prefix}_hold {prefix}_sense {prefix}_drive {prefix}_out {PHASES[phase]}
++ {prefix}_vbn {prefix}_vbp vdd 0 stretcher
 X{prefix}_BUFFER {prefix}_drive {prefix}_out {prefix}_out {prefix}_vbn {prefix}_vbp vdd 0 output_buffer
 V{prefix}_PROBE {prefix}_hold {prefix}_sense dc 0 ac 1
-I{prefix}_LOAD {prefix}_hold 0 {hold_current}
+{load}
 C{prefix}_OUT {prefix}_out 0 5p
 """
+
+
+def stretcher_families():
+    """One deck per phase and level: the write loop sourced, the track loop both ways."""
+    result = []
+    for level in LEVELS:
+        for phase, currents, directions in (("write", WRITE_CURRENTS, ("source",)),
+                                            ("track", TRACK_CURRENTS, ("source", "sink"))):
+            parts, loops = [], {}
+            for direction in directions:
+                for current in currents:
+                    words = [phase] + ([direction] if phase == "track" else [])
+                    name = "_".join(words + [current_name(current), level_name(level)])
+                    prefix = f"{phase[0]}{direction[1]}{len(loops)}"
+                    parts.append(stretcher_loop(prefix, phase, level, current, direction))
+                    loops[name] = (f"v({prefix}_hold)", f"v({prefix}_sense)", -1)
+            result.append((f"{phase}_{level_name(level)}", parts, loops))
+    return result
 
 
 def families(slow_loops, fast_loops):
@@ -176,15 +220,11 @@ def families(slow_loops, fast_loops):
         loops[f"fast_{stage[1:].lower()}"] = (f"v(x{prefix}_fast.{inverting})", f"v(x{prefix}_fast.{PROBE})", -1)
     result.append(("fast", parts, loops))
 
+    result += stretcher_families()
+
     parts, loops = [], {}
-    for current in ("1u", "10u", "18u", "22u"):
-        prefix = f"w{current[:-1]}"
-        parts.append(stretcher_loop(prefix, current))
-        loops[f"write_{current}"] = (f"v({prefix}_hold)", f"v({prefix}_sense)", -1)
     parts.append("""
-* The pull-up source node of the stretcher in read is held only by leakage, and the operating point fails
-* without a path to ground. The 1 TOhm shunt on every node gives it one.
-.option rshunt=1e12
+VLEVEL level 0 1.0
 XR_BIAS vdd 0 r_vbn r_vbp r_vmid r_vls r_vth bias
 XR_ST level level level r_drive r_fb 0 0 vdd vdd vdd 0 r_vbn r_vbp vdd 0 stretcher
 XR_BUFFER r_drive r_out r_out r_vbn r_vbp vdd 0 output_buffer
@@ -199,7 +239,7 @@ XK_BIAS vdd 0 k_vbn k_vbp k_vmid k_vls k_vth bias_probe
     loops["read"] = ("v(r_out)", "v(r_fb)", -1)
     loops["buffer"] = ("v(b_out)", "v(b_fb)", -1)
     loops["bias"] = ("v(k_vbn)", f"v(xk_bias.{PROBE})", 1)
-    result.append(("stretcher_bias", parts, loops))
+    result.append(("read_bias", parts, loops))
     return result
 
 
@@ -219,7 +259,6 @@ def deck(header, netlist, blocks, parts, loops, wave):
         *blocks,
         "",
         "VDD vdd 0 {vdd}",
-        "VLEVEL level 0 1.0",
         *parts,
         ".control",
         "set num_threads=1",
@@ -252,40 +291,49 @@ def read_loops(path, names):
     return frequency, loops
 
 
+def operating_point_failed(log):
+    """True where ngspice found no DC solution and fell back to a transient start or stopped."""
+    text = log.lower()
+    return any(mark in text for mark in ("transient op started", "operating point failed", "dc solution failed"))
+
+
+def margin_lines(name, frequency, loop):
+    """Printed lines of one loop, with fail where the loop never crosses unity or its sweep is broken."""
+    try:
+        crossing, margin = worst_margin(frequency, loop)
+    except LoopError as error:
+        return [f"loop {name}: {error}", f"phase_margin_{name}_deg = fail", "phase_margin_deg = fail"]
+    return [f"loop {name}: unity gain at {crossing:.4g} Hz", f"phase_margin_{name}_deg = {margin:.3f}",
+            f"phase_margin_deg = {margin:.3f}"]
+
+
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     blocks, slow_loops, fast_loops = generated_blocks()
-    names = []
-    loops = {}
+    measured = {}
     for family, parts, family_loops in families(slow_loops, fast_loops):
         wave = f"loops_{family}.txt"
         text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], blocks, parts, family_loops, wave)
         (directory / f"stability_{family}.sp").write_text(text)
         result = subprocess.run(["ngspice", "-b", f"stability_{family}.sp"], cwd=directory, capture_output=True,
                                 text=True)
-        (directory / f"stability_{family}.log").write_text(result.stdout + result.stderr)
+        log = result.stdout + result.stderr
+        (directory / f"stability_{family}.log").write_text(log)
         if result.returncode != 0:
             sys.exit(f"ngspice failed on stability_{family}.sp, see stability_{family}.log")
-        frequency, measured = read_loops(directory / wave, list(family_loops))
-        loops.update(measured)
-        names += list(family_loops)
+        if operating_point_failed(log):
+            sys.exit(f"no DC operating point in stability_{family}.sp, see stability_{family}.log")
+        frequency, loops = read_loops(directory / wave, list(family_loops))
+        for name, loop in loops.items():
+            measured[name] = (frequency, loop)
 
-    for name in names:
-        if name == "bias":
-            continue
-        try:
-            crossing, margin = worst_margin(frequency, loops[name])
-        except LoopError as error:
-            print(f"loop {name}: {error}")
-            print("phase_margin_deg = fail")
-            continue
-        print(f"loop {name}: unity gain at {crossing:.4g} Hz")
-        print(f"phase_margin_{name}_deg = {margin:.3f}")
-        print(f"phase_margin_deg = {margin:.3f}")
+    for name, (frequency, loop) in measured.items():
+        if name != "bias":
+            print("\n".join(margin_lines(name, frequency, loop)))
 
     # The beta multiplier's positive feedback stays below unity, so it has no crossing to measure.
     # The search stops at 100 MHz, above which the probed gate no longer looks high-impedance.
-    gain = largest_gain_db(frequency, loops["bias"], BIAS_SEARCH_LIMIT)
+    gain = largest_gain_db(*measured["bias"], BIAS_SEARCH_LIMIT)
     print(f"bias_loop_gain_db = {gain:.3f}")
 
 

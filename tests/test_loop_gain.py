@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -7,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from loop_gain import LoopError, largest_gain_db, phase_margins, worst_margin  # noqa: E402
-from stability import BlockError, read_loops, with_cell, with_probe  # noqa: E402
+from stability import (BlockError, current_name, level_name, margin_lines, operating_point_failed,  # noqa: E402
+                       read_loops, stretcher_families, with_cell, with_probe)
 
 CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(3, 9.5, 2000)
@@ -114,3 +116,40 @@ def test_garbled_loop_file_fails():
         read_loops(CASES / "loops_garbled.txt", ["read"])
     with pytest.raises(FileNotFoundError):
         read_loops(CASES / "no_such_file.txt", ["read"])
+
+
+def test_loop_without_crossing_prints_fail():
+    lines = margin_lines("write_0p1u_1p0v", FREQUENCY, 0.5 * np.ones_like(FREQUENCY, dtype=complex))
+    assert "phase_margin_write_0p1u_1p0v_deg = fail" in lines
+    assert "phase_margin_deg = fail" in lines
+    lines = margin_lines("write_0p1u_1p0v", FREQUENCY, integrator_with_pole(10e6, 10e6))
+    name, _, value = lines[1].partition(" = ")
+    assert name == "phase_margin_write_0p1u_1p0v_deg"
+    assert float(value) == pytest.approx(51.8, abs=0.2)
+    assert lines[2] == f"phase_margin_deg = {value}"
+
+
+def test_failed_operating_point_is_found_in_the_log():
+    assert operating_point_failed((CASES / "stability_transient_op.log").read_text())
+    assert not operating_point_failed((CASES / "stability_gmin_stepping.log").read_text())
+    assert operating_point_failed("DC solution failed -\nLast Node Voltages\n")
+
+
+def test_stretcher_loop_names_and_loads():
+    families = stretcher_families()
+    names = [name for _, _, loops in families for name in loops]
+    assert len(names) == len(set(names)) == 3 * (5 + 2 * 4)
+    assert "phase_margin_track_sink_0p3u_1p0v_deg" in [f"phase_margin_{name}_deg" for name in names]
+    for expected in ("write_0p1u_0p4v", "write_22u_1p6v", "track_source_10u_0p4v", "track_sink_0p1u_1p6v"):
+        assert expected in names
+    decks = {family: (parts, loops) for family, parts, loops in families}
+    parts, loops = decks["track_1p0v"]
+    source = parts[list(loops).index("track_source_0p3u_1p0v")]
+    sink = parts[list(loops).index("track_sink_0p3u_1p0v")]
+    assert re.search(r"^I\S+ (\S+)_hold 0 3e-07$", source, re.M)
+    assert re.search(r"^I\S+ 0 (\S+)_hold 3e-07$", sink, re.M)
+    assert re.search(r"_level 0 1$", source, re.M)
+    write_parts, _ = decks["write_0p4v"]
+    assert all(" 0 vdd 0 vdd 0 vdd\n" in part for part in write_parts)
+    assert all(" vdd vdd 0 0 0 vdd\n" in part for part in parts)
+    assert current_name(0.1e-6) == "0p1u" and current_name(22e-6) == "22u" and level_name(1.0) == "1p0v"
