@@ -23,7 +23,7 @@ XM21 pullup VBN VSS VSS sg13_hv_nmos w=1u l=8u  $ 1.2 uA, long for matching with
 XM12 pullup pullup VDD VDD sg13_hv_pmos w=2u l=1u m=2  $ small diode, its pole near 300 Mrad/s at 1.2 uA with the wiring
 
 * class B pull-up, off in read
-XM13 lift pullup source VDD sg13_hv_pmos w=2u l=1u m=6  $ three times XM12, since a slower write loop leaves the hold below the peak
+XM13 lift pullup source VDD sg13_hv_pmos w=2u l=1u m=6  $ three times XM12, a slower write loop ends below the peak
 XM14 source late VDD VDD sg13_hv_pmos w=8u l=0.5u  $ wide, drops little at the 60 uA peak; off from the gap on
 XM49 source late VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum clamp, holds the source node at ground while XM14 is off
 XM40 lift VBN VSS VSS sg13_hv_nmos w=1u l=8u m=3  $ three units of XM21 take the standing 3.6 uA of XM13
@@ -34,7 +34,7 @@ XM41 charge charge lift charge sg13_hv_pmos w=2u l=0.5u  $ one-way diode, narrow
 
 * class B pull-down
 XM15 pulldown pulldown VSS VSS sg13_hv_nmos w=1u l=1u  $ small diode, as XM12
-XM16 charge pulldown VSS VSS sg13_hv_nmos w=2u l=1u  $ twice XM15, so the track loop crosses below the pull-down node's pole
+XM16 charge pulldown VSS VSS sg13_hv_nmos w=2u l=1u  $ twice XM15, track loop crosses below its node's pole
 
 * pull-down node parked outside track
 XM19 pulldown TRKB VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum clamp
@@ -44,7 +44,7 @@ XM22 copy pullup VDD VDD sg13_hv_pmos w=2u l=1u  $ half of XM12, so the copy nod
 XM23 copy copy VSS VSS sg13_hv_nmos w=4u l=4u  $ large for matching
 XM24 DRIVE copy down VSS sg13_hv_nmos w=2u l=4u  $ half of XM23, so XM22 and XM24 together copy a quarter of XM12
 XM25 down RD VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum switch, read only
-XM51 DRIVE lateb down VSS sg13_hv_nmos w=1u l=0.6u  $ minimum switch, ties down to DRIVE in track and write, opens a gap before XM25 closes
+XM51 DRIVE lateb down VSS sg13_hv_nmos w=1u l=0.6u  $ minimum switch, ties down to DRIVE until the gap
 XM26 turned VBN VSS VSS sg13_hv_nmos w=1u l=8u  $ matches XM21
 XM27 turned turned VDD VDD sg13_hv_pmos w=4u l=8u m=4  $ long for matching
 XM28 up turned VDD VDD sg13_hv_pmos w=4u l=8u  $ a quarter of XM27, as XM22 to XM12, so read balances where write ends
