@@ -34,7 +34,7 @@ XM41 charge charge lift charge sg13_hv_pmos w=2u l=0.5u  $ one-way diode, narrow
 
 * class B pull-down
 XM15 pulldown pulldown VSS VSS sg13_hv_nmos w=1u l=1u  $ small diode, as XM12
-XM16 charge pulldown VSS VSS sg13_hv_nmos w=2u l=1u  $ twice XM15, track loop crosses below its node's pole
+XM16 charge pulldown VSS VSS sg13_hv_nmos w=3u l=1u  $ three times XM15, slews a full-scale hold down within the 0.25 us of track after re-arm
 
 * pull-down node parked outside track
 XM19 pulldown TRKB VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum clamp

@@ -255,11 +255,14 @@ other 19 within 6 mV.
 The cause of that seed was found in the bench. Its operating point failed, ngspice fell back to a transient start,
 and the run began with S1's filtered reference far from VMID, so SHOUT sat near 1.98 V through the whole run and
 the three held values read 1.977 to 1.983 V. The figure of that seed measured a stuck shaper, not the stretcher.
-The node that stops the operating point is the stretcher's pull-up source between XM13 and XM14, which is held
-only by leakage outside write (as in the noise bench above). The held bench now sets a 1 TOhm shunt on every node,
-and sample 4 at slow_cold converges directly and holds its pulses within 3.95 mV (signoff sim held, slow_cold,
-4 seeds, with the 2 ns step below). The first three attempts were made before the held bench's peak window was
-mended or on other cores, and their figures stand as recorded.
+A 1 TOhm shunt on every node let that seed converge and hold its pulses within 3.95 mV, and the note first
+blamed the stretcher's pull-up source between XM13 and XM14. That was wrong. At time zero the held bench is in
+track, so XM14 is on and holds that node at VDD. With the shunt removed and 1 pA injected into each stretcher node
+in turn, one node moved by 7 V, against under 200 kOhm on every other node. It is the read stage's ``down`` node
+between XM24 and XM25, which nothing drives in track, write and gap. ngspice's own report of the failed operating
+point named no node. XM51 now ties ``down`` to DRIVE until the gap, the shunt is gone, and that seed converges
+directly (signoff sim held, slow_cold, extracted). The first three attempts were made before the held bench's
+peak window was mended or on other cores, and their figures stand as recorded.
 
 The held bench's step also went from 1 ns to 2 ns. On the same four seeds of slow_cold, the held errors moved by
 0.06 mV or less and the run took 30% less CPU time.
@@ -279,7 +282,10 @@ failed, ngspice fell back to a transient start, and the 40 us reference filter o
 sat at 2.16 V with almost no gain. The cause was the stretcher instance in read. Its pull-up source node between
 XM13 and XM14 has both devices off in read and is held only by leakage, and Newton iteration does not converge on
 it. A 1 TOhm resistor from that node alone to ground let the operating point converge (a debug deck, not kept).
-The bench now sets a 1 TOhm shunt on every node, and the noise row reads 5.02 e at typ (signoff sim noise, typ).
+A 1 TOhm shunt on every node stood in for a fix for one release. XM49 now clamps that node to VSS while XM14 is
+off, the shunt is gone from the noise, held and stability benches, and the noise bench reads 5.01, 4.22 and 5.73 e
+at typ, slow_cold and fast_hot with no fallback to a transient start (signoff sim noise, schematic stretcher).
+Without the clamp and without the shunt the same bench reads 1923 e at typ.
 
 Unknown-output check of the sequencer bench never fired
 -------------------------------------------------------
