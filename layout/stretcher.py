@@ -29,7 +29,10 @@ PITCH = 800          # channel track pitch
 DROP = 290           # vertical Metal3 width
 COLUMN_PITCH = 1000  # Metal4 column pitch
 GAP = 1000           # Activ to Activ inside a row
+TURNED_GAP = 1500    # Activ to Activ after a unit turned on its side, whose gate pad stands out to the right
 TAP = 1000           # tap strip width
+RING = 5500          # Activ of a ringed unit to the next Activ
+SPACE = 210          # Metal2 and Metal3 spacing
 
 
 def um(value):
@@ -113,6 +116,10 @@ class Unit:
     def __init__(self, name, kind, w, l, d, g, s, b):
         self.name, self.kind, self.w, self.l = name, kind, w, l
         self.nets = {"d": d, "g": g, "s": s, "b": b}
+        self.sides = {"s": "up", "d": "up", "g": "down"}
+        self.turned = False   # on its side, source at the bottom and drain at the top
+        self.ring = None      # net of its own well, inside a tap ring and a substrate ring
+        self.tied = False     # gate strapped to the drain
 
     def build(self, drawing):
         cell = drawing.pcell("pmosHV" if self.kind == "pmos" else "nmosHV",
@@ -123,34 +130,76 @@ class Unit:
         for box in drawing.shapes_of(cell, "Activ"):
             active += box
         self.cell, self.stripes, self.gate, self.active = cell, stripes, gate, active
-        self.width = active.width()
-        self.height = active.height()
+        if self.turned:
+            self.width, self.height = active.height(), active.width()
+            self.lead, self.trail = 0, TURNED_GAP
+        else:
+            self.width, self.height = active.width(), active.height()
+            self.lead, self.trail = (RING, RING) if self.ring else (0, GAP)
 
     def draw(self, drawing, x, y):
-        """Places the finger with its Activ corner at (x, y); returns the terminal points to route."""
-        drawing.place(self.cell, x - self.active.left, y - self.active.bottom)
-        dx, dy = x - self.active.left, y - self.active.bottom
-        points = []
+        """Places the finger with its Activ corner at (x, y); returns the terminal points to route.
 
-        # source and drain up from the stripe tops
-        for stripe, terminal in zip(self.stripes, ("s", "d")):
-            cx = dx + stripe.center().x
-            cy = dy + stripe.top - PAD // 2 - 40
-            drawing.box("Metal1", cx - PAD // 2, cy - PAD // 2, cx + PAD // 2, dy + stripe.top)
-            drawing.stack(cx, cy, 1, 3)
-            points.append((terminal, self.nets[terminal], cx, cy, "up"))
+        The shapes are drawn upright and then turned with the finger, so a turned finger has its source and
+        drain pads at the left ends of horizontal stripes and its gate pad at its right side.
+        """
+        if self.turned:
+            place = db.Trans(1, False, x + self.active.top, y - self.active.left)
+        else:
+            place = db.Trans(x - self.active.left, y - self.active.bottom)
+        drawing.top.insert(db.CellInstArray(self.cell.cell_index(), place))
+        shapes = []
 
-        # gate down through a poly pad below the finger
-        gx0, gx1 = dx + self.gate.left, dx + self.gate.right
+        def stack(cx, cy, low, high):
+            for level in range(low, high + 1):
+                tall = 340 if level == 1 else 520
+                shapes.append((f"Metal{level}", db.Box(cx - PAD // 2, cy - tall // 2, cx + PAD // 2, cy + tall // 2)))
+                if level < high:
+                    shapes.append((f"Via{level}", db.Box(cx - VIA // 2, cy - VIA // 2, cx + VIA // 2, cy + VIA // 2)))
+
+        # source and drain from the stripe ends on the side they are routed to
+        gx0, gx1 = self.gate.left, self.gate.right
         gc = (gx0 + gx1) // 2
+        local = []
+        for stripe, terminal in zip(self.stripes, ("s", "d")):
+            cx = stripe.center().x
+            if self.turned or self.sides[terminal] == "up":
+                cy = stripe.top - PAD // 2 - 40
+                shapes.append(("Metal1", db.Box(cx - PAD // 2, cy - PAD // 2, cx + PAD // 2, stripe.top)))
+            else:
+                # A drop down passes the gate's pad, so on a short gate it moves out by up to 80 nm to keep its spacing
+                outward = 1 if cx > gc else -1
+                cx = gc + outward * max(abs(cx - gc), PAD + SPACE + 20)
+                cy = stripe.bottom + PAD // 2 + 40
+                shapes.append(("Metal1", db.Box(min(cx - PAD // 2, stripe.left), stripe.bottom,
+                                                max(cx + PAD // 2, stripe.right), cy + PAD // 2)))
+            stack(cx, cy, 1, 3)
+            local.append((terminal, cx, cy))
+
+        # gate through a poly pad below the finger
         half = max(150, (gx1 - gx0) // 2)
-        bottom = dy + self.gate.bottom
-        drawing.box("GatPoly", gx0, bottom - 450, gx1, bottom + 10)
-        drawing.box("GatPoly", gc - half, bottom - 760, gc + half, bottom - 440)
+        bottom = self.gate.bottom
+        shapes.append(("GatPoly", db.Box(gx0, bottom - 450, gx1, bottom + 10)))
+        shapes.append(("GatPoly", db.Box(gc - half, bottom - 760, gc + half, bottom - 440)))
         cy = bottom - 600
-        drawing.square("Cont", gc, cy, 160)
-        drawing.stack(gc, cy, 1, 3)
-        points.append(("g", self.nets["g"], gc, cy, "down"))
+        shapes.append(("Cont", db.Box(gc - 80, cy - 80, gc + 80, cy + 80)))
+        stack(gc, cy, 1, 3)
+        if self.tied:
+            # Metal2 strap round the drain side, so a diode needs no track for its gate
+            _, dx, dy = local[1]
+            side = self.active.right + 600
+            shapes.append(("Metal2", db.Box(gc - PAD // 2, cy - PAD // 2, side + PAD // 2, cy + PAD // 2)))
+            shapes.append(("Metal2", db.Box(side - PAD // 2, cy - PAD // 2, side + PAD // 2, dy + PAD // 2)))
+            shapes.append(("Metal2", db.Box(dx - PAD // 2, dy - PAD // 2, side + PAD // 2, dy + PAD // 2)))
+        else:
+            local.append(("g", gc, cy))
+
+        for layer, box in shapes:
+            drawing.top.shapes(drawing.index[layer]).insert(box.transformed(place))
+        points = []
+        for terminal, cx, cy in local:
+            point = place * db.Point(cx, cy)
+            points.append((terminal, self.nets[terminal], point.x, point.y, self.sides[terminal]))
         return points
 
 
@@ -164,6 +213,21 @@ def units_of(devices, name, count, prefix=None):
 
 def dummy(kind, w, l, net):
     return Unit("dummy", kind, w, l, net, net, net, net)
+
+
+def turn(units):
+    """Stands the fingers on their sides, each with its drain up and its source and gate down."""
+    for unit in units:
+        unit.turned = True
+        unit.sides = {"s": "down", "d": "up", "g": "down"}
+    return units
+
+
+def route(units, **sides):
+    """Sends the given terminals of every finger to the channel on that side, for example d="down"."""
+    for unit in units:
+        unit.sides.update(sides)
+    return units
 
 
 def interleave(groups, order):
@@ -188,10 +252,15 @@ def centroid(groups, names):
 
 
 class Row:
-    """Fingers side by side, a gate channel below them and a source-drain channel above."""
+    """Fingers side by side, a gate channel below them and a source-drain channel above.
 
-    def __init__(self, name, kind, units, well=None, tap=None, x0=0, rings=False, axis=None):
+    A row that shares the channel below takes the source-drain channel of the row under it as its gate
+    channel, so the two rows route their common nets on one track each.
+    """
+
+    def __init__(self, name, kind, units, well=None, tap=None, x0=0, rings=False, axis=None, shared=False):
         self.name, self.kind, self.units, self.x0, self.rings, self.axis = name, kind, units, x0, rings, axis
+        self.shared = shared
         self.margin = 4000 if rings else 0
         self.well = well or ("VDD" if kind == "pmos" else None)
         self.tap = tap or (self.well if kind == "pmos" else "VSS")
@@ -199,15 +268,42 @@ class Row:
     def nets(self, side):
         found = []
         for unit in self.units:
-            terminals = ["g"] if side == "down" else ["s", "d"]
-            for terminal in terminals:
+            for terminal in ("s", "d", "g"):
+                if unit.sides[terminal] != side or (terminal == "g" and unit.tied):
+                    continue
                 if unit.nets[terminal] not in found:
                     found.append(unit.nets[terminal])
+            if unit.ring and side == "up":
+                found += [net for net in (unit.ring, "VSS") if net not in found]
         if side == "up":
             for net in [self.tap] + (["VSS"] if self.rings else []):
                 if net not in found:
                     found.append(net)
         return found
+
+    def offsets(self):
+        """Activ left edge of each built finger from the row's start."""
+        x, found = 0, []
+        for unit in self.units:
+            x += unit.lead
+            found.append(x)
+            x += unit.width + unit.trail
+        return found
+
+    def centre(self, units):
+        """Middle of the given fingers from the row's start."""
+        offsets = dict(zip(map(id, self.units), self.offsets()))
+        left = min(offsets[id(unit)] for unit in units)
+        right = max(offsets[id(unit)] + unit.width for unit in units)
+        return (left + right) // 2
+
+
+class Crowded(ValueError):
+    """Two nets' drops into a shared channel too close; the row whose drops came second must move."""
+
+    def __init__(self, row, message):
+        super().__init__(message)
+        self.row = row
 
 
 class Core:
@@ -218,7 +314,9 @@ class Core:
         self.channels = []    # names in order
         self.order = {}       # channel -> net order
         self.fixed = {}       # net -> column x chosen by hand
-        self.row_end = {}     # channel -> right end of its row
+        self.row_end = {}     # channel -> right end of its rows
+        self.metal3 = []      # (box, net) of every drop
+        self.local = []       # nets whose column stands over the rows, near their terminals
 
     def track(self, channel, net, x):
         y, low, high = self.tracks[(channel, net)]
@@ -231,38 +329,38 @@ class Core:
             unit.build(drawing)
         height = max(unit.height for unit in row.units)
 
-        # gate channel
-        gate_nets = self.order.get(row.name + ".g") or row.nets("down")
-        channel = row.name + ".g"
-        self.channels.append(channel)
-        for index, net in enumerate(gate_nets):
-            self.tracks[(channel, net)] = (y + 600 + index * PITCH, 10 ** 9, -10 ** 9)
-        active_y = y + 600 + len(gate_nets) * PITCH + 1200 + row.margin
+        # gate channel, or the channel of the row below
+        if row.shared:
+            channel = self.channels[-1]
+            active_y = y + 600 + row.margin
+        else:
+            channel = row.name + ".g"
+            self.channels.append(channel)
+            gate_nets = self.order.get(channel) or row.nets("down")
+            self.add_tracks(channel, gate_nets, y + 600)
+            active_y = y + 600 + len(gate_nets) * PITCH + 1200 + row.margin
+        gate_channel = channel
 
-        # fingers
-        x = row.x0
+        # fingers, with a tap ring and a substrate ring round any finger in its own well
         points = []
-        for unit in row.units:
-            points += [(channel if side == "down" else row.name + ".sd", net, px, py, side)
+        for unit, offset in zip(row.units, row.offsets()):
+            unit.x = x = row.x0 + offset
+            points += [(gate_channel if side == "down" else row.name + ".sd", net, px, py, side)
                        for _, net, px, py, side in unit.draw(drawing, x, active_y)]
-            unit.x = x
-            x += unit.width + GAP
-        row.x1 = x - GAP
-        self.row_end[row.name + ".g"] = self.row_end[row.name + ".sd"] = row.x1
+            if unit.ring:
+                inner = db.Box(x - 1000, active_y - 1600, x + unit.width + 1000, active_y + unit.height + 700)
+                points += self.rings(row, inner, unit.ring)
+        last = row.units[-1]
+        row.x1 = last.x + last.width
+        self.row_end[row.name + ".sd"] = row.x1
+        self.row_end[gate_channel] = max(self.row_end.get(gate_channel, row.x1), row.x1)
         top = active_y + height
 
         # well, thick oxide and tap strip, or guard rings
         tap_y = top + 900 + row.margin
         if row.rings:
             inner = db.Box(row.x0 - 1000, active_y - 1600, row.x1 + 1000, top + 700)
-            well = self.ring(inner, TAP, "n", row.tap)
-            drawing.box("NWell", well.left - 620, well.bottom - 620, well.right + 620, well.top + 620)
-            guard = self.ring(well.enlarged(1500, 1500), TAP, "p", "VSS")
-            drawing.box("ThickGateOx", guard.left - 620, guard.bottom - 620, guard.right + 620, guard.top + 620)
-            for box, net in ((well, row.tap), (guard, "VSS")):
-                ring_x = box.left + TAP // 2 + 200 if net == "VSS" else box.left + TAP // 2
-                drawing.stack(ring_x, box.top - TAP // 2, 1, 3)
-                points.append((row.name + ".sd", net, ring_x, box.top - TAP // 2, "up"))
+            points += self.rings(row, inner, row.tap)
         elif row.kind == "pmos":
             drawing.box("NWell", row.x0 - 2120, active_y - 620, row.x1 + 620, tap_y + TAP + 620)
             drawing.box("Activ", row.x0 - 1500, tap_y, row.x1, tap_y + TAP)
@@ -279,20 +377,55 @@ class Core:
             points.append((row.name + ".sd", row.tap, tap_x, tap_y + TAP // 2, "up"))
 
         # source-drain channel
-        sd_nets = self.order.get(row.name + ".sd") or row.nets("up")
         channel = row.name + ".sd"
         self.channels.append(channel)
+        sd_nets = self.order.get(channel) or row.nets("up")
         base = tap_y + TAP + 900
-        for index, net in enumerate(sd_nets):
-            self.tracks[(channel, net)] = (base + index * PITCH, 10 ** 9, -10 ** 9)
+        self.add_tracks(channel, sd_nets, base)
 
         # drops from the terminals to their tracks
         for channel, net, px, py, side in points:
+            if (channel, net) not in self.tracks:
+                raise ValueError(f"{net} of row {row.name} has no track in channel {channel}")
             ty = self.tracks[(channel, net)][0]
-            drawing.box("Metal3", px - DROP // 2, min(py, ty) - PAD // 2, px + DROP // 2, max(py, ty) + PAD // 2)
+            self.drop(net, db.Box(px - DROP // 2, min(py, ty) - PAD // 2, px + DROP // 2, max(py, ty) + PAD // 2),
+                      row.name)
             drawing.square("Via2", px, ty, VIA)
             self.track(channel, net, px)
         return base + len(sd_nets) * PITCH + 600
+
+    def add_tracks(self, channel, nets, y):
+        """Tracks at the channel's pitch from height y; an empty name leaves its place free."""
+        for index, net in enumerate(nets):
+            if net:
+                self.tracks[(channel, net)] = (y + index * PITCH, 10 ** 9, -10 ** 9)
+
+    def drop(self, net, box, row):
+        """Metal3 that must keep its spacing from every other net's Metal3 where two rows share a channel."""
+        for other, other_net in self.metal3:
+            # Two drops of one net at one x merge cleanly; at any other distance they keep the spacing of
+            # Metal3 and so also of their vias.
+            if other_net == net and other.left == box.left:
+                continue
+            if other.enlarged(SPACE - 1, SPACE - 1).overlaps(box):
+                raise Crowded(row, f"Metal3 of {net} at {box} comes within {SPACE} nm of {other_net} at {other}")
+        self.metal3.append((box, net))
+        self.drawing.box("Metal3", box.left, box.bottom, box.right, box.top)
+
+    def rings(self, row, inner, tap):
+        """An n-tap ring on the well's net round inner and a grounded substrate ring round that; returns the
+        points of both on the row's source-drain channel."""
+        drawing = self.drawing
+        well = self.ring(inner, TAP, "n", tap)
+        drawing.box("NWell", well.left - 620, well.bottom - 620, well.right + 620, well.top + 620)
+        guard = self.ring(well.enlarged(1500, 1500), TAP, "p", "VSS")
+        drawing.box("ThickGateOx", guard.left - 620, guard.bottom - 620, guard.right + 620, guard.top + 620)
+        points = []
+        for box, net in ((well, tap), (guard, "VSS")):
+            ring_x = box.left + TAP // 2 + 200 if net == "VSS" else box.left + TAP // 2
+            drawing.stack(ring_x, box.top - TAP // 2, 1, 3)
+            points.append((row.name + ".sd", net, ring_x, box.top - TAP // 2, "up"))
+        return points
 
     def columns(self, x_start, extra):
         """Metal4 columns join the tracks of nets that reach several channels, ports, or the caps."""
@@ -313,9 +446,12 @@ class Core:
             return sum(spans) / len(spans) if spans else x_start
 
         self.column_x = dict(self.fixed)
+        for net in self.local:
+            if net in nets and net not in self.fixed:
+                self.column_x[net] = self.local_column(net)
         left = min(self.fixed.values(), default=0) - COLUMN_PITCH
         right = -10 ** 9
-        for net in sorted((net for net in nets if net not in self.fixed), key=lambda net: (needed(net), net)):
+        for net in sorted((net for net in nets if net not in self.column_x), key=lambda net: (needed(net), net)):
             if centre(net) - left < needed(net) - centre(net):
                 self.column_x[net] = left
                 left -= COLUMN_PITCH
@@ -333,6 +469,24 @@ class Core:
         for net, x in self.column_x.items():
             ys = [y for (c, n), (y, _, _) in self.tracks.items() if n == net]
             self.column_span[net] = [min(ys), max(ys)]
+
+    def local_column(self, net):
+        """The x nearest the middle of the net's tracks where a column's vias keep clear of all other Metal3
+        and of the other columns over the rows."""
+        spans = [(y, low, high) for (c, n), (y, low, high) in self.tracks.items() if n == net and low <= high]
+        low, high = max(span[1] for span in spans), min(span[2] for span in spans)
+        target = (low + high) // 20 * 10
+        ys = [span[0] for span in spans]
+        for step in range(0, 60000, 50):
+            for x in (target + step, target - step):
+                pads = [db.Box(x - PAD // 2, y - 260, x + PAD // 2, y + 260) for y in ys]
+                if any(other.enlarged(SPACE - 1, SPACE - 1).overlaps(pad) for pad in pads for other, _ in self.metal3):
+                    continue
+                if any(abs(x - self.column_x[other]) < COLUMN_PITCH for other in self.local if other in self.column_x):
+                    continue
+                self.metal3 += [(pad, net) for pad in pads]
+                return x
+        raise ValueError(f"no room for a column of {net} over the rows")
 
     def reach(self, net, y):
         """Extends a column to height y and returns its x."""
@@ -399,6 +553,18 @@ class Core:
 
 
 def build(path):
+    """Draws the core, moving a row that shares a channel right in 200 nm steps until its drops clear the
+    drops of the row below."""
+    nudges = {}
+    for attempt in range(100):
+        try:
+            return draw(path, nudges)
+        except Crowded as crowded:
+            nudges[crowded.row] = nudges.get(crowded.row, 0) + 200
+    raise ValueError(f"drops still crowded after moving rows by {nudges}")
+
+
+def draw(path, nudges):
     ports, devices = parse_schematic(SCHEMATIC)
     core = Core(ports, devices)
 
@@ -426,27 +592,52 @@ def build(path):
         unit = groups[names[0]][0]
         return [dummy(unit.kind, unit.w, unit.l, net)] + centroid(groups, names) + [dummy(unit.kind, unit.w, unit.l, net)]
 
-    # branch mirrors
-    row_a = matched(["XM4", "XM5", "XM6", "XM7", "XM11"], 2, "VSS")
+    def named(units, *names):
+        return [unit for unit in units if unit.name.rsplit("_", 1)[0] in names]
 
-    # VBN units that set the write and read balance, XM21 and XM26 ABBA inside XM40
-    row_b = matched(["XM40", "XM21", "XM26"], 1, "VSS")
+    def dummies(units):
+        return [unit for unit in units if unit.name == "dummy"]
 
-    # read mirror with its switch beside it, so the node between them stays small
-    row_c = matched(["XM23", "XM24"], {"XM23": 2, "XM24": 1}, "VSS") + fingers("XM25")
+    # read mirror with its switches beside it, so the node between them stays small
+    row_c = matched(["XM23", "XM24"], {"XM23": 2, "XM24": 1}, "VSS") + fingers("XM25") + fingers("XM51")
 
-    # NMOS switches and the pull-down, the hold side first
-    row_d = []
-    for name in ["XM42", "XM34", "XM16", "XM15", "XM19", "XM36", "XM30", "XM32", "XM39", "XM44", "XM46"]:
-        row_d += fingers(name)
+    # VBN units that set the write and read balance, XM21 and XM26 ABBA round XM40, all stood on their sides
+    # so that XM40's drains sit close together. The one-way diode goes beside them in its own well on the
+    # charge node, and the source node's clamp beyond it, clear of the drops from the pull-up row.
+    diode = fingers("XM41")
+    diode[0].ring, diode[0].tied = "charge", True
+    units = turn(matched(["XM26", "XM21", "XM40"], 1, "VSS"))
+    row_b = fingers("XM49") + diode + units
+    vbn = units
+
+    # pull-up mirror with XM22 at its centre, the read reference with its switch, and the pull-up's own
+    # supply switch. The lift, source and pull-up nodes drop to the channel under the row, which the VBN
+    # row shares, so each of them is one short track.
+    units = matched(["XM13", "XM12", "XM22"], 1, "VDD")
+    route(named(units, "XM13"), s="down", d="down")
+    route(named(units, "XM12"), d="down")
+    route(dummies(units), g="up")
+    pull_up = units
+    reference = matched(["XM27", "XM28"], 1, "VDD")
+    route(named(reference, "XM27"), d="down")
+    route(dummies(reference), g="up")
+    row_f = units + route(fingers("XM14"), d="down") + reference + fingers("XM29") + fingers("XM48")
 
     # second-branch mirror and tail source
     row_e = matched(["XM8", "XM9", "XM10"], 2, "VDD") + fingers("XM3")
 
-    # pull-up mirror with XM22 at its centre, the read reference with its switch, and the pull-up's own
-    # supply switch and clamp, so the pull-up, lift and source nodes stay within this row
-    row_f = matched(["XM13", "XM12", "XM22"], 1, "VDD") + fingers("XM14") + \
-        matched(["XM27", "XM28"], 1, "VDD") + fingers("XM29") + fingers("XM48")
+    # pull-down devices beside the branch mirrors, whose pull-up and pull-down copies drop to the channel
+    # under the row, which the second-branch row shares
+    units = matched(["XM4", "XM5", "XM6", "XM7", "XM11"], 2, "VSS")
+    route(named(units, "XM6", "XM11"), d="down")
+    route(dummies(units), g="up")
+    branch = units
+    row_a = fingers("XM16") + route(fingers("XM19"), d="down") + route(fingers("XM15"), d="down") + units
+
+    # NMOS switches, the hold side first
+    row_d = []
+    for name in ["XM42", "XM34", "XM36", "XM30", "XM32", "XM39", "XM44", "XM46"]:
+        row_d += fingers(name)
 
     # PMOS switches, the hold side first
     row_g = []
@@ -456,23 +647,47 @@ def build(path):
     # input pair, ABBA with dummies, in its own well
     row_i = matched(["XM1", "XM2"], 2, "tail")
 
-    # one-way diode in its own well on the charge node
-    row_h = fingers("XM41")
-
     # A transistor named in no row above is a switch added to the schematic. It goes at the end of the
     # pull-up row (PMOS) or the NMOS switch row, next to the switches it most likely joins.
     for name, device in devices.items():
         if device["kind"] != "cap" and name not in placed:
             (row_f if device["kind"] == "pmos" else row_d).extend(fingers(name))
 
-    # Rows follow the signal: read stage, VBN units, pull-up, diode, second branch, first branch, pair, then
-    # the switch rows under the capacitors, so the hold node stays within the top-left corner.
+    # Rows follow the signal: read stage, VBN units with the diode, pull-up, second branch, first branch with
+    # the pull-down, pair, then the switch rows under the capacitors, so the hold node stays within the
+    # top-left corner.
     axis = 15000
-    rows = [Row("c", "nmos", row_c), Row("b", "nmos", row_b), Row("f", "pmos", row_f),
-            Row("h", "pmos", row_h, well="charge", tap="charge", rings=True),
-            Row("e", "pmos", row_e), Row("a", "nmos", row_a),
+    rows = [Row("c", "nmos", row_c), Row("b", "nmos", row_b), Row("f", "pmos", row_f, shared=True),
+            Row("e", "pmos", row_e), Row("a", "nmos", row_a, shared=True),
             Row("i", "pmos", row_i, well="tail", tap="tail", rings=True, axis=axis),
             Row("d", "nmos", row_d), Row("g", "pmos", row_g)]
+    by_name = {row.name: row for row in rows}
+
+    # The pull-up mirror, the VBN units, the second-branch mirror, the branch mirrors and the read mirror
+    # share one vertical axis, so the loop nodes between them run straight up.
+    for row in rows:
+        for unit in row.units:
+            unit.build(core.drawing)
+    groups = {"c": by_name["c"].units[:5], "b": vbn, "f": pull_up, "e": by_name["e"].units[:8], "a": branch}
+    centres = {name: by_name[name].centre(units) for name, units in groups.items()}
+    middle = max(centres.values()) + 2000
+    for name, centre in centres.items():
+        by_name[name].x0 = (middle - centre) // 10 * 10 + nudges.get(name, 0)
+
+    # Shared channels: the lower row's nets at the bottom, the upper row's at the top, and the loop nodes
+    # between them with a free place on each side, since most of their wiring is coupling to the next track.
+    def arrange(channel, preferred, rows_below_and_above):
+        nets = []
+        for row, side in rows_below_and_above:
+            nets += [net for net in row.nets(side) if net not in nets]
+        missing = [net for net in nets if net not in preferred]
+        core.order[channel] = [net for net in preferred if not net or net in nets] + missing
+
+    arrange("b.sd", ["VSS", "", "charge", "turned", "", "lift", "", "pullup", "", "source", "late", "RDB", "RD"],
+            [(by_name["b"], "up"), (by_name["f"], "down")])
+    arrange("e.sd", ["VDD", "tail", "turn", "", "pullup", "", "pulldown", "", "first", "second", "TRKB"],
+            [(by_name["e"], "up"), (by_name["a"], "down")])
+    core.local = ["pullup", "charge"]
 
     # The hold track is the lowest of its channel, between the tap strip and the supply track, and runs
     # left to its own column, away from every phase line. The pair's gate tracks have tail between them.
@@ -483,8 +698,6 @@ def build(path):
             nets.remove(row.tap)
             core.order[row.name + ".sd"] = ["HOLD", row.tap] + nets
     core.order["i.g"] = ["SENSE", "tail", "inverting"]
-    nets = rows[2].nets("up")
-    core.order["f.sd"] = ["VDD", "lift", "source"] + [net for net in nets if net not in ("VDD", "lift", "source")]
     core.fixed["HOLD"] = -4000
     core.fixed["SENSE"] = -5000
 
@@ -493,7 +706,7 @@ def build(path):
         if row.axis is not None:
             for unit in row.units:
                 unit.build(core.drawing)
-            row.x0 = row.axis - (sum(unit.width for unit in row.units) + GAP * (len(row.units) - 1)) // 2
+            row.x0 = row.axis - row.centre(row.units)
         y = core.build_row(row, y)
     right = max(row.x1 for row in rows) + 4000
 
