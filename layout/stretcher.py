@@ -383,16 +383,59 @@ class Core:
         base = tap_y + TAP + 900
         self.add_tracks(channel, sd_nets, base)
 
-        # drops from the terminals to their tracks
+        # drops from the terminals to their tracks, to the row's own track of a net where it has one
         for channel, net, px, py, side in points:
-            if (channel, net) not in self.tracks:
+            key = (channel, f"{net}@{row.name}")
+            if key not in self.tracks:
+                key = (channel, net)
+            if key not in self.tracks:
                 raise ValueError(f"{net} of row {row.name} has no track in channel {channel}")
-            ty = self.tracks[(channel, net)][0]
+            ty = self.tracks[key][0]
             self.drop(net, db.Box(px - DROP // 2, min(py, ty) - PAD // 2, px + DROP // 2, max(py, ty) + PAD // 2),
                       row.name)
             drawing.square("Via2", px, ty, VIA)
-            self.track(channel, net, px)
+            self.track(*key, px)
+        if row.shared:
+            self.risers(gate_channel)
         return base + len(sd_nets) * PITCH + 600
+
+    def risers(self, channel):
+        """Joins each row's own track of a net in a shared channel to the net's common track, by one Metal3
+        riser where it keeps clear of every drop."""
+        for (name, own), (y, low, high) in list(self.tracks.items()):
+            if name != channel or "@" not in own:
+                continue
+            net = own.split("@")[0]
+            common_y, common_low, common_high = self.tracks[(channel, net)]
+            target = (max(low, common_low) + min(high, common_high)) // 20 * 10
+            for step in range(0, 60000, 50):
+                found = None
+                for x in (target + step, target - step):
+                    box = db.Box(x - DROP // 2, min(y, common_y) - PAD // 2, x + DROP // 2, max(y, common_y) + PAD // 2)
+                    if self.clear(net, box):
+                        found = box
+                        break
+                if found:
+                    break
+            else:
+                raise ValueError(f"no room for a riser of {net} in channel {channel}")
+            x = found.center().x
+            self.metal3.append((found, net))
+            self.drawing.box("Metal3", found.left, found.bottom, found.right, found.top)
+            for track_y in (y, common_y):
+                self.drawing.square("Via2", x, track_y, VIA)
+            self.track(channel, own, x)
+            self.track(channel, net, x)
+
+    def clear(self, net, box):
+        """Whether Metal3 at box keeps its spacing from all other Metal3. Two drops of one net at one x merge
+        cleanly; at any other distance they keep the spacing of Metal3 and so also of their vias."""
+        for other, other_net in self.metal3:
+            if other_net == net and other.left == box.left:
+                continue
+            if other.enlarged(SPACE - 1, SPACE - 1).overlaps(box):
+                return False
+        return True
 
     def add_tracks(self, channel, nets, y):
         """Tracks at the channel's pitch from height y; an empty name leaves its place free."""
@@ -401,14 +444,9 @@ class Core:
                 self.tracks[(channel, net)] = (y + index * PITCH, 10 ** 9, -10 ** 9)
 
     def drop(self, net, box, row):
-        """Metal3 that must keep its spacing from every other net's Metal3 where two rows share a channel."""
-        for other, other_net in self.metal3:
-            # Two drops of one net at one x merge cleanly; at any other distance they keep the spacing of
-            # Metal3 and so also of their vias.
-            if other_net == net and other.left == box.left:
-                continue
-            if other.enlarged(SPACE - 1, SPACE - 1).overlaps(box):
-                raise Crowded(row, f"Metal3 of {net} at {box} comes within {SPACE} nm of {other_net} at {other}")
+        """Metal3 that must keep its spacing from all other Metal3 where two rows share a channel."""
+        if not self.clear(net, box):
+            raise Crowded(row, f"Metal3 of {net} at {box} comes too close to other Metal3")
         self.metal3.append((box, net))
         self.drawing.box("Metal3", box.left, box.bottom, box.right, box.top)
 
@@ -675,15 +713,18 @@ def draw(path, nudges):
         by_name[name].x0 = (middle - centre) // 10 * 10 + nudges.get(name, 0)
 
     # Shared channels: the lower row's nets at the bottom, the upper row's at the top, and the loop nodes
-    # between them with a free place on each side, since most of their wiring is coupling to the next track.
+    # with a free place on each side, since much of their wiring is coupling to the next track. A loop node
+    # with many drops from both rows gets a track at each edge (lift@b is the VBN row's own), so every drop
+    # stays short, and one riser joins the two.
     def arrange(channel, preferred, rows_below_and_above):
         nets = []
         for row, side in rows_below_and_above:
             nets += [net for net in row.nets(side) if net not in nets]
         missing = [net for net in nets if net not in preferred]
-        core.order[channel] = [net for net in preferred if not net or net in nets] + missing
+        core.order[channel] = [net for net in preferred if not net or net.split("@")[0] in nets] + missing
 
-    arrange("b.sd", ["VSS", "", "charge", "turned", "", "lift", "", "pullup", "", "source", "late", "RDB", "RD"],
+    arrange("b.sd", ["lift@b", "", "VSS", "charge", "pullup@b", "turned", "late", "RDB", "RD", "source", "",
+                     "pullup", "", "lift"],
             [(by_name["b"], "up"), (by_name["f"], "down")])
     arrange("e.sd", ["VDD", "tail", "turn", "", "pullup", "", "pulldown", "", "first", "second", "TRKB"],
             [(by_name["e"], "up"), (by_name["a"], "down")])
