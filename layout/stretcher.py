@@ -167,7 +167,7 @@ class Unit:
                 cy = stripe.top - PAD // 2 - 40
                 shapes.append(("Metal1", db.Box(cx - PAD // 2, cy - PAD // 2, cx + PAD // 2, stripe.top)))
             else:
-                # A drop down passes the gate's pad, so on a short gate it moves out by up to 80 nm to keep its spacing
+                # A drop down passes the gate's pad, so on a short gate it moves out by up to 80 nm
                 outward = 1 if cx > gc else -1
                 cx = gc + outward * max(abs(cx - gc), PAD + SPACE + 20)
                 cy = stripe.bottom + PAD // 2 + 40
@@ -639,9 +639,9 @@ def draw(path, nudges):
     # read mirror with its switches beside it, so the node between them stays small
     row_c = matched(["XM23", "XM24"], {"XM23": 2, "XM24": 1}, "VSS") + fingers("XM25") + fingers("XM51")
 
-    # VBN units that set the write and read balance, XM21 and XM26 ABBA round XM40, all stood on their sides
-    # so that XM40's drains sit close together. The one-way diode goes beside them in its own well on the
-    # charge node, and the source node's clamp beyond it, clear of the drops from the pull-up row.
+    # VBN units that set the write and read balance, XM21 and XM26 mirrored round XM40 on one centre, all
+    # stood on their sides so that XM40's drains sit close together. The one-way diode goes beside them in
+    # its own well on the charge node, and the source node's clamp beyond it, clear of the pull-up row's drops.
     diode = fingers("XM41")
     diode[0].ring, diode[0].tied = "charge", True
     units = turn(matched(["XM26", "XM21", "XM40"], 1, "VSS"))
@@ -650,7 +650,7 @@ def draw(path, nudges):
 
     # pull-up mirror with XM22 at its centre, the read reference with its switch, and the pull-up's own
     # supply switch. The lift, source and pull-up nodes drop to the channel under the row, which the VBN
-    # row shares, so each of them is one short track.
+    # row shares, so they stay within that channel.
     units = matched(["XM13", "XM12", "XM22"], 1, "VDD")
     route(named(units, "XM13"), s="down", d="down")
     route(named(units, "XM12"), d="down")
