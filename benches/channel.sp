@@ -12,20 +12,21 @@ Squill channel: gain and a small pulse after a long read
 * Pulses of 2000, 5000 and 9000 e, then a 5000 e pulse read for 3.2 us. A 500 e pulse follows 20 ns after
 * re-arm, which comes six clock cycles after that read ends.
 * Each pulse falls at another phase of the 50 ns clock, so the write delay is seen over the clock period.
+* The first four pulses come 2.2 us apart, because the sequencer re-arms 2 us after each trigger.
 VSTEP step 0 pwl(0 0
-+ 2u 0 2.02u {2000*electron}
-+ 6.0125u {2000*electron} 6.0325u {7000*electron}
-+ 10.025u {7000*electron} 10.045u {16000*electron}
-+ 14.0375u {16000*electron} 14.0575u {21000*electron}
-+ 18.38u {21000*electron} 18.40u {21500*electron})
-VREQ read_req_source 0 pwl(0 0 14.5u 0 14.501u {vddd} 17.95u {vddd} 17.951u 0)
++ 0.5u 0 0.52u {2000*electron}
++ 2.7125u {2000*electron} 2.7325u {7000*electron}
++ 4.925u {7000*electron} 4.945u {16000*electron}
++ 7.1375u {16000*electron} 7.1575u {21000*electron}
++ 11.48u {21000*electron} 11.50u {21500*electron})
+VREQ read_req_source 0 pwl(0 0 7.6u 0 7.601u {vddd} 11.05u {vddd} 11.051u 0)
 RREQ read_req_source read_req 1k noisy=0
 
 XDUT in out trig trk_n wr_n rd trim0 trim1 trim2 vdd vddd 0 channel
 
 .control
 save v(step) v(xdut.shout) v(out) v(trk_n) v(rd) v(valid) v(trig_out) v(vddd)
-tran 2n 21u 0 10n
+tran 2n 13.5u 0 10n
 set wr_vecnames
 set wr_singlescale
 let step = v(step)
