@@ -201,8 +201,8 @@ Blocks
      - 77 uA
    * - stretcher
      - PMOS-input amplifier, class B hold driver whose write stops at the read loop's standing current, a
-       one-way diode to the hold, a hold switch with half-size dummies, 2 pF cap_cmim hold capacitor. Drawn,
-       31948 um2.
+       one-way diode to the hold, a hold switch with half-size dummies, 2 pF cap_cmim hold capacitor. Every
+       node is driven in every phase. Drawn, 174 by 199 um.
      - 52 uA
    * - output_buffer
      - unity-gain follower amplifier with a class A output, PMOS input
@@ -215,15 +215,26 @@ Layout
 ------
 
 The stretcher core is drawn by layout/stretcher.py from the kit's PCells (``make layout`` writes
-build/gds/stretcher.gds), and it measures 159 by 201 um. The script takes each device's nets and size from
-circuit/stretcher.spice and places its fingers in rows by hand. Every row has a gate channel below it and a
-source-drain channel above it, and Metal4 columns join the channels. The input pair is drawn ABBA with dummies
-inside an n-tap and a p-tap ring. The branch mirrors, the pull-up mirror with XM22 at its centre and the VBN
-units that set the write and read balance are common-centroid with dummies. The hold and drive capacitors sit
-side by side over the pair, symmetric about its axis. The hold node stays in the top-left corner under its
-capacitor and runs as the lowest track of its channel to its own column, away from every phase line. The layout
-passes the kit's KLayout DRC deck and matches the schematic in LVS, and every channel bench simulates its
-capacitance-only extraction.
+build/gds/stretcher.gds), and it measures 174 by 199 um. The script takes each device's nets, size and multiplier
+from circuit/stretcher.spice, and places the fingers in rows by hand, with the finger count of each matched group
+taken from the multipliers. Every row has a gate channel below it and a source-drain channel above it, and Metal4
+columns join the channels of nets that span the core.
+
+The nodes of the write and track loops are drawn short, because at 0.1 uA of write current the one-way diode's
+conductance is about 1.8 uS and the pole at the lift node is set by that node's capacitance. The VBN row and the
+pull-up row share one channel, and so do the second-branch row and the branch-mirror row, so the pull-down and
+source nodes are each one track, and lift and the pull-up node each take a track at both edges of the shared
+channel joined by one riser. The extraction gives 12 fF of wiring on lift, 25 fF on the pull-up node and 9 fF on
+the pull-down node. The five rows of these loops are centred on one vertical line.
+
+The input pair is drawn ABBA with dummies inside an n-tap and a p-tap ring. The one-way diode XM41 sits in its
+own well inside an n-tap ring on the charge node and a p-tap guard ring on VSS, which collects the substrate
+current of its source junction. The branch mirrors and the pull-up mirror with XM22 at its centre are
+common-centroid with dummies. The VBN units are equal half-width fingers turned on their sides, with XM21 and
+XM26 mirrored about the centre of XM40. The hold and drive capacitors sit side by side over the pair, symmetric
+about its axis. The hold node stays in the top-left corner under its capacitor and runs as the lowest track of
+its channel to its own column, away from every phase line. The layout passes the kit's KLayout DRC deck and
+matches the schematic in LVS, and every channel bench simulates its capacitance-only extraction.
 
 .. figure:: stretcher_layout.png
 

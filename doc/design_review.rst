@@ -175,7 +175,7 @@ sign-off run. Each case was mended before the corners were closed, because each 
      - Cosmetic
      - The trigger bench loads IN with the slow shaper's input bank at code 3 and the 40 fF wire.
      - trigger at every corner and 10 seeds.
-   * - W1
+   * - V7
      - Found while mending V4. The small pulse after re-arm fell at a clock phase that no other pulse covered,
        and its write started 0.173 us after the step, beyond the 0.17 us of write_delay. The synchroniser's
        stages sampled on the falling and then the rising edge, so a trigger that just missed a falling edge
@@ -293,12 +293,13 @@ with the specification, before it was built. The reviewer worked by hand and fou
      - Test or run
    * - X1
      - A write-loop stability check at the standing current has no loop to measure, because the one-way diode
-       then carries only leakage. Below about 0.17 uA of excess current the margin falls under 45 degrees, and a
-       5% pulse forms its held value there.
+       then carries only leakage. The margin falls as the excess current falls, and a 5% pulse forms its held
+       value there.
      - Degrades margin
-     - No stability point at the standing current. The held bench has a 5% pulse, which is the real check of
-       where the write stops.
-     - held (5% pulse) at every corner and 20 seeds.
+     - No stability point at the standing current itself. The threshold of 0.17 uA first given here did not
+       hold, so the stability bench now breaks the write loop from 0.1 uA up (W1), and the held bench's 5%
+       pulse checks where the write stops.
+     - stability (write loop at 0.1 uA), held (5% pulse) at every corner and 20 seeds.
    * - X2
      - The full-scale slewing current is 21 to 22 uA at fast_hot, above the 18 uA point of the stability bench.
      - Cosmetic
@@ -326,6 +327,72 @@ with the specification, before it was built. The reviewer worked by hand and fou
      - Cosmetic
      - The row is restated at VALID's rise, 0.8 mV at slow_cold.
      - held (worst error over VALID).
+
+Review of release 1
+-------------------
+
+Release 1 was read as a design review against a whole clean-clone CI run, with loop-gain decks that reproduce the
+stability bench's own figure at its own point. The cases below were mended in the next release. Figures named
+"extracted" come from the capacitance-only extraction of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The write loop had 26.6 degrees at 0.1 uA and 37.0 at 0.3 uA at fast_hot, and the track loop 29 to 43
+       degrees over the corners. The stability bench ran the write loop at 1 to 22 uA at 1.0 V only and never ran
+       the track loop.
+     - Blocks stability
+     - The bench now breaks the write loop at 0.1, 0.3, 1, 10 and 22 uA and the track loop both ways at 0.1, 0.3,
+       1 and 10 uA, each at 0.4, 1.0 and 1.6 V. The loop nodes lift, pull-up and pull-down were redrawn with short
+       local wiring (12, 25 and 9 fF against 52, 66 and 30 fF), and the pull-down ratio is three. At fast_hot
+       (extracted) the write loop at 0.1 uA reads 41.1 degrees and the track loop 42.3 degrees. A pull-down ratio
+       of two gives the track loop 46.1 degrees, but the hold then does not come down in the track that follows
+       re-arm at slow_cold. The row stays on the pending list, with the attempts in the failure notes.
+     - stability, every corner (55 loops each).
+   * - W2
+     - droop.py passed a flat OUT, and held_error.py passed a stuck shaper.
+     - Hides a failure
+     - Each script checks its event against the bench's nominal input, given on the bench's post line. The held
+       value must lie within 10 mV of baseline plus nominal amplitude (droop), and each pulse must rise within
+       20% of its nominal height above its own baseline (held).
+     - tests of droop.py and held_error.py with flat and stuck traces.
+   * - W3
+     - A 1 TOhm shunt on every node was blamed on a node that the operating point shows driven.
+     - Hides a failure
+     - The shunt is gone. Two nodes floated. The read stage's down node floats in track, write and gap and stopped
+       the held bench's operating point, and the pull-up source node floats in read and stopped the noise bench's
+       and the read loop's. XM51 ties down to DRIVE until the gap, and XM49 clamps the source node while XM14 is
+       off.
+     - held, noise and stability, with a stability deck that fails on a fallback to a transient start.
+   * - W4
+     - Outside read, up sat about 1 V above OUT, so OUT kicked 4 to 6 mV when read began.
+     - Degrades margin
+     - XM50 completes a transmission gate with XM48, so up follows OUT outside read.
+     - held (up_offset_mv, about 1 mV at every corner).
+   * - W5
+     - The layout had no ring around XM41's well and no common-centroid VBN row, which the documents claimed.
+     - Documents mislead
+     - XM41 sits in an n-tap ring on its well's net inside a p-tap guard ring on VSS. The VBN units are equal
+       half-width fingers with XM21 and XM26 mirrored about XM40.
+     - DRC and LVS of the stretcher configuration.
+   * - W6
+     - A fault patch kept a device comment that stated the unpatched value.
+     - Cosmetic
+     - The patched line states the half-length bar's resistance and gain.
+     - reading of the patch.
+   * - W7
+     - CI took 37.7 minutes and 232 CPU minutes on a clean clone, against an aim of 30.
+     - Blocks further benches
+     - The held, trigger, linearity, pile-up and channel benches simulate less idle time, with every seed, corner,
+       pulse and step kept. The 25-minute aim is not reached. The README gives the measured time.
+     - whole CI run.
 
 Sequencer flow
 --------------

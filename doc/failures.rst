@@ -326,3 +326,74 @@ Once ``make check`` ran the tests and the sign-off runs side by side with ``make
 in its floorplan with "No rule to make target 2_1_floorplan.sdc". The flow script's own make inherited the
 parent's job server through MAKEFLAGS and ran the stock flow's steps out of order. The script now clears
 MAKEFLAGS before it starts the flow, and ``make -j3 flow`` gives the same figures as the serial run.
+
+Write loop under 45 degrees at 0.1 uA on the drawn core
+-------------------------------------------------------
+Once the stability bench broke the write loop at 0.1 uA, it read 22.3 degrees at fast_hot on the drawn core
+(25.5 degrees with the same circuit on the schematic plus the old wiring as lumped loads, 53 degrees on the bare
+schematic). At 0.1 uA the one-way diode XM41 has about 1.8 uS, so the pole at the lift node falls to a few
+megahertz, under the loop's crossover near 10 MHz. Its capacitance was 12 fF of devices and 47 fF of wiring. The
+pull-up node's pole (15.5 uS on 64 fF of devices and 66 fF of wiring) adds another 20 degrees.
+
+The trade is between this margin and the held error. The crossover sets how far the hold lags the shaper's peak,
+and every attempt that slowed the loop raised the full-scale held error. On the kept core at slow_cold with no
+mismatch, the full-scale error of -4.1 mV splits into -1.0 mV of lag at the hold's highest point in write, -2.0 mV
+as lift falls after the peak and couples through XM41, +0.6 mV as the hold switch opens, and -1.4 mV between
+OUT and the hold in read (signoff sim held, slow_cold, with the hold saved). Each attempt below was run on the
+drawn core at fast_hot for the margin and at slow_cold for the held error.
+
+#. Short local wiring of lift, pull-up and pull-down in the layout (12, 25 and 9 fF). The write loop at 0.1 uA
+   reads 41.1 degrees (44.9 at 0.4 V), the track loop 42.3 degrees with the pull-down ratio of three (46.1 with
+   two), and every other loop 45 degrees or more. Held error over 20 seeds at slow_cold 5.82 mV. This is the core that is kept.
+#. XM12 of one unit, XM13 of three and XM23 of four units of XM24, so the pull-up node and lift carry less
+   device capacitance: 42.5 degrees. With the input pair at 6 um instead of 8 um, 45.8 degrees, but held error
+   over 20 seeds at slow_cold of 6.64 mV (sample 9, four seeds over 6 mV). A one-way diode of 1 um instead of
+   2 um, which halves its coupling as lift falls, gave 44.6 degrees on top of that, and 43.3 degrees with the
+   6 um pair on the kept core.
+#. On top of the second, hold switches XM34 and XM35 doubled with their dummies, which lowers the switch pole in
+   the sensed path:
+   44.5 degrees with the 8 um pair and held error of 10.4 mV at slow_cold sample 19, and 47.7 degrees with the
+   6 um pair and 6.15 mV on three seeds. The larger switches inject more charge than the dummies take back.
+
+Earlier tries on the old wiring pointed the same way. A pull-up ratio of two (XM13 of four units, XM40 of two)
+gave 35.8 degrees and a full-scale held error of 8.4 mV at slow_cold, and a ratio of 1.5 gave 42.6 degrees and
+9.3 mV at fast_hot. A resistor in series with the hold capacitor adds a zero at 1/RC and gave up to 38.6 degrees
+at 16 kOhm, but the sensed voltage then leads the held one, so the lag grows by RC. A first try at a ratio of two
+kept XM40 at three units, and the write then stopped with 0.6 uA of imbalance in the pull-up node, which read as
+6 mV of extra held error. The row stays on the pending list with its best figure.
+
+Track loop lost margin with a standing current in the pull-down node
+--------------------------------------------------------------------
+A 0.6 uA source into the pull-down node made both halves conduct at balance in track, so the diode poles no
+longer fell with the net current. The loop's transconductance doubled, though, the crossover rose from about 10
+to 17 MHz and the track loop fell to 27 degrees at fast_hot on the old wiring. The source was dropped.
+
+Pull-down ratio of two left the next hold high at slow_cold
+-----------------------------------------------------------
+With the pull-down at twice XM15 the track loop gained margin, but the held bench's small pulse, which follows a
+full-scale read after 0.25 us of track as a pulse right after re-arm does in the channel, was held 6.7 mV high at
+slow_cold sample 2. The hold had not come down from 1.56 V when write began. A ratio of three brings it down in
+time (1.95 and 1.19 mV on the first two seeds) and costs about 4 degrees of track margin.
+
+Read-stage tie closed across read's first nanoseconds
+-----------------------------------------------------
+The first tie of the read stage's down node to DRIVE was gated by RDB, so it overlapped XM25 as read began and
+pulled DRIVE down by about 150 mV, a held error of about 200 mV. It is now gated by lateb, which opens in the gap
+before XM25 closes.
+
+Drops into shared layout channels collided
+------------------------------------------
+When the VBN and pull-up rows came to share one channel, drops from the two rows met in Metal3 and Via2 (rules
+M3.b, V2.a, V2.b) and one local column fell off the 5 nm grid. The layout script now checks the Metal3
+clearance of every drop and moves the upper row right in 200 nm steps until the drops clear, and it rounds
+column and row positions to 10 nm. A drain pad turned down on a 0.5 or 0.6 um gate came 150 nm from the gate
+pad against 210 nm, and moves out by up to 80 nm.
+
+Cheaper benches that broke the co-simulation
+--------------------------------------------
+To save CI time the sequencer's clock was made in the event domain (d_osc), then as a smooth analog source, then
+inside the Verilog around the sequencer. Each gave "time reversal" errors from the Icarus shim, which void a run,
+because clock events reached the logic at time points that the analog solver later rejected. The Verilog clock
+also saved only 15% on the trigger bench, because the analog step still breaks at every digital event. The
+benches keep the pulse clock. An adaptive time step in the held bench saved 32% but moved the full-scale held
+error by 0.3 mV against a 1 ns reference, so the fixed 2 ns step stays.
