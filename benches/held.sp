@@ -8,8 +8,8 @@ Squill stretcher held error, 100, 5 and 10 percent pulses from the untrimmed slo
 
 * The stretcher sees the shaper's own pulse, which peaks 0.43 us after the step at fast_hot and 0.63 us at
 * slow_cold. The phases keep the channel's timing from the step (write 0.1 to 0.75 us, read from 0.8 us).
-* The next step follows 0.2 us after each read. A 2.5 us period moved no held error by more than 0.01 mV on
-* seeds 1 and 2 of slow_cold with the extracted stretcher, and took 18% more time.
+* The next step follows 0.2 us after each read, so the hold has 0.25 us of track to come down, the least that
+* the channel gives after re-arm.
 .param start=0.2u period=2.0u
 .param write_delay=0.1u write_time=0.65u gap_time=50n read_time=1u
 
@@ -73,14 +73,10 @@ end
 if abs(up_offset_3) > up_offset
   let up_offset = abs(up_offset_3)
 end
-if up_offset >= 0
-  echo "up_offset_1_mv = $&up_offset_1"
-  echo "up_offset_2_mv = $&up_offset_2"
-  echo "up_offset_3_mv = $&up_offset_3"
-  echo "up_offset_mv = $&up_offset"
-else
-  echo "up_offset_mv = fail"
-end
+echo "up_offset_1_mv = $&up_offset_1"
+echo "up_offset_2_mv = $&up_offset_2"
+echo "up_offset_3_mv = $&up_offset_3"
+echo "up_offset_mv = $&up_offset"
 linearize st_in out valid rd_logic
 set wr_singlescale
 set wr_vecnames
