@@ -281,9 +281,9 @@ it runs a Poisson record of 20000 pulses at 200 kcps with charges spread over th
      - slow_cold
      - fast_hot
    * - Agreement with the transistors (% of full scale)
-     - 0.136
-     - 0.179
-     - 0.020
+     - 0.143
+     - 0.145
+     - 0.078
    * - Throughput at 200 kcps (%)
      - 59.51
      - 59.70
@@ -293,13 +293,13 @@ it runs a Poisson record of 20000 pulses at 200 kcps with charges spread over th
      - 6.68
      - 6.97
    * - Shift of the held values at 200 kcps (mV)
-     - -58.6
-     - -70.1
-     - -48.0
+     - -58.5
+     - -70.0
+     - -47.9
    * - Fitted gain (uV/e) and baseline (V)
-     - 119.96, 0.396
-     - 119.84, 0.360
-     - 120.07, 0.432
+     - 119.76, 0.395
+     - 119.64, 0.360
+     - 119.87, 0.432
    * - Fitted threshold (e), trigger delay (ns)
      - 337.5, 18.6
      - 312.5, 21.5
@@ -373,12 +373,13 @@ figures of the flow and the sequencer's power are in the results below.
 Results
 -------
 
-Every figure below comes from one whole ``.ci/run`` on a clean clone of the final commit, in which
-``signoff run`` ended in SIGNOFF PASS for signoff/squill.toml and signoff/stretcher.toml. "Extracted stretcher"
+Every figure below comes from one whole ``.ci/run`` on a clean clone of commit dc6364e, in which ``signoff run``
+ended in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF OPEN for signoff/squill.toml, with the stability
+row missed and on the pending list. "Extracted stretcher"
 means the channel's transistors with the stretcher core from its capacitance-only extraction and every other
 block from its schematic with kit wire loads. A figure with seeds is the worst seed.
 
-.. list-table:: Results of the whole sign-off run of the final commit
+.. list-table:: Results of the whole sign-off run
    :header-rows: 1
    :widths: 30 16 12 22 20
 
@@ -389,13 +390,13 @@ block from its schematic with kit wire loads. A figure with seeds is the worst s
      - Source
    * - channel_typ, gain
      - 114 to 126 uV/e
-     - 120.07
-     - 120.07 (typ)
+     - 119.82
+     - 119.82 (typ)
      - extracted stretcher
    * - channel, gain
      - 114 to 126 uV/e
-     - 120.07
-     - 119.87 (slow_cold) to 120.43 (fast_hot)
+     - 119.82
+     - 119.73 (slow_cold) to 120.07 (fast_hot)
      - extracted stretcher
    * - peaking_time, after the 27 C trim
      - 0.425 to 0.575 us
@@ -404,22 +405,22 @@ block from its schematic with kit wire loads. A figure with seeds is the worst s
      - schematic
    * - held_error, 20 seeds
      - at most 6 mV
-     - 3.99
-     - 5.37 (slow_cold)
+     - 4.45
+     - 5.82 (slow_cold)
      - extracted stretcher
    * - droop at 85 C
      - at most 1 mV
-     - 0.0064
-     - 0.0239 (fast_hot)
+     - 0.0083
+     - 0.0217 (fast_hot)
      - extracted stretcher
    * - linearity
      - at most 0.5 %FS
-     - 0.061
-     - 0.077 (slow_cold)
+     - 0.054
+     - 0.071 (slow_cold)
      - extracted stretcher
    * - noise, estimate from .noise
      - at most 8 e rms
-     - 5.02
+     - 5.01
      - 5.75 (fast_hot)
      - extracted stretcher
    * - pileup_close
@@ -429,8 +430,8 @@ block from its schematic with kit wire loads. A figure with seeds is the worst s
      - extracted stretcher
    * - pileup_far
      - at most 6 mV
-     - 0.17
-     - 0.91 (fast_hot)
+     - 1.74
+     - 1.94 (slow_cold)
      - extracted stretcher
    * - trigger_threshold, 10 seeds
      - at most 1000 e
@@ -449,18 +450,18 @@ block from its schematic with kit wire loads. A figure with seeds is the worst s
      - model
    * - droop_stretch at 85 C (stretch)
      - at most 0.3 mV
-     - 0.0064
-     - 0.0239 (fast_hot)
+     - 0.0083
+     - 0.0217 (fast_hot)
      - extracted stretcher
    * - model_agreement
      - at most 0.5 %FS
-     - 0.136
-     - 0.179 (slow_cold)
+     - 0.143
+     - 0.145 (slow_cold)
      - model against extracted stretcher
-   * - stability, 20 loops
+   * - stability, 55 loops, missed
      - at least 45 deg
-     - 52.7
-     - 47.1 (fast_hot, write loop at 1 uA)
+     - 46.6
+     - 41.1 (fast_hot, write loop at 0.1 uA and 1.0 V)
      - extracted stretcher
    * - startup
      - at least 5 uA
@@ -499,13 +500,13 @@ block from its schematic with kit wire loads. A figure with seeds is the worst s
      - routed sequencer
    * - write_delay (project)
      - at most 0.17 us
-     - 0.124
-     - 0.124
+     - 0.123
+     - 0.123
      - extracted stretcher
    * - after_long_read (project)
      - at most 6 mV
-     - 0.91
-     - 1.15 (fast_hot)
+     - 1.68
+     - 2.14 (fast_hot)
      - extracted stretcher
    * - long_read (project)
      - at least 3 us

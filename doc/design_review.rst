@@ -192,7 +192,7 @@ sign-off run. Each case was mended before the corners were closed, because each 
      - Open. A baseline holder (a slow, slew-limited loop from SHOUT to a stage's reference) is planned for
        after the specification stands. The model shows the shift meanwhile. Its pulse area is 0.28 V us at
        5000 e, against the hand estimate of 0.39 V us.
-     - model (baseline_shift_mv at 200 kcps: -58.6 mV at typ, -70.1 at slow_cold, -48.0 at fast_hot).
+     - model (baseline_shift_mv at 200 kcps: -58.5 mV at typ, -70.0 at slow_cold, -47.9 at fast_hot).
    * - B2
      - A pulse above full scale (15000 e) is clipped in the shaper and read with VALID high, at a value inside
        the range.

@@ -19,8 +19,10 @@ logic runs on 1.2 V sg13g2 standard cells.
 
 ## Results
 
-The table comes from one whole `.ci/run` on a clean clone of the final commit, in which `signoff run` ended in
-SIGNOFF PASS for both configurations, signoff/squill.toml and signoff/stretcher.toml. The source column says where
+The table comes from one whole `.ci/run` on a clean clone of commit dc6364e, in which `signoff run` ended in
+SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF OPEN for signoff/squill.toml, because the stability row is
+missed and stands in signoff/pending. The commits after it change comments and documents only, and the held
+bench's print of its up offset, which was run again once at typ. The source column says where
 each figure comes from. "Extracted stretcher" means the channel's transistors with the stretcher core taken from
 its capacitance-only extraction and every other block from its schematic with kit wire loads (cparasitic), which
 signoff labels "schematic" because those blocks are not drawn. The sequencer RTL runs in d_cosim in every
@@ -28,21 +30,21 @@ whole-channel bench. A figure with seeds is the worst seed.
 
 | Row | Limit | Typ | Worst (corner) | Source |
 |---|---|---|---|---|
-| channel_typ, gain | 114 to 126 uV/e | 120.07 | 120.07 (typ) | extracted stretcher |
-| channel, gain | 114 to 126 uV/e | 120.07 | 119.87 (slow_cold) to 120.43 (fast_hot) | extracted stretcher |
+| channel_typ, gain | 114 to 126 uV/e | 119.82 | 119.82 (typ) | extracted stretcher |
+| channel, gain | 114 to 126 uV/e | 119.82 | 119.73 (slow_cold) to 120.07 (fast_hot) | extracted stretcher |
 | peaking_time, after the 27 C trim | 0.425 to 0.575 us | 0.501 | 0.518 (fast_hot) | schematic |
-| held_error, 20 seeds | at most 6 mV | 3.99 | 5.37 (slow_cold) | extracted stretcher |
-| droop at 85 C | at most 1 mV | 0.0064 | 0.0239 (fast_hot) | extracted stretcher |
-| linearity | at most 0.5 %FS | 0.061 | 0.077 (slow_cold) | extracted stretcher |
-| noise, estimate from .noise | at most 8 e rms | 5.02 | 5.75 (fast_hot) | extracted stretcher |
+| held_error, 20 seeds | at most 6 mV | 4.45 | 5.82 (slow_cold) | extracted stretcher |
+| droop at 85 C | at most 1 mV | 0.0083 | 0.0217 (fast_hot) | extracted stretcher |
+| linearity | at most 0.5 %FS | 0.054 | 0.071 (slow_cold) | extracted stretcher |
+| noise, estimate from .noise | at most 8 e rms | 5.01 | 5.75 (fast_hot) | extracted stretcher |
 | pileup_close | 0 reads | 0 | 0 | extracted stretcher |
-| pileup_far | at most 6 mV | 0.17 | 0.91 (fast_hot) | extracted stretcher |
+| pileup_far | at most 6 mV | 1.74 | 1.94 (slow_cold) | extracted stretcher |
 | trigger_threshold, 10 seeds | at most 1000 e | 400 | 500 (fast_hot) | schematic |
 | power, both supplies of the transistor circuits | at most 13 mW | 4.82 | typ only | extracted stretcher |
 | throughput at 200 kcps (stretch) | at least 50 % | 59.5 | 59.4 (fast_hot) | model |
-| droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.0064 | 0.0239 (fast_hot) | extracted stretcher |
-| model_agreement | at most 0.5 %FS | 0.136 | 0.179 (slow_cold) | model against extracted stretcher |
-| stability, 20 loops | at least 45 deg | 52.7 | 47.1 (fast_hot, write loop at 1 uA) | extracted stretcher |
+| droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.0083 | 0.0217 (fast_hot) | extracted stretcher |
+| model_agreement | at most 0.5 %FS | 0.143 | 0.145 (slow_cold) | model against extracted stretcher |
+| stability, 55 loops, missed | at least 45 deg | 46.6 | 41.1 (fast_hot, write loop at 0.1 uA and 1.0 V) | extracted stretcher |
 | startup | at least 5 uA | 10.19 | 7.44 (slow_cold) | schematic |
 | sequencer_bench | 0 failures | 0 | typ only | RTL around the model |
 | reset_test | 0 unknown outputs | 0 | typ only | RTL in Icarus |
@@ -50,8 +52,8 @@ whole-channel bench. A figure with seeds is the worst seed.
 | flow_hold | at least 0 ns | 0.124 (fast stdcell corner) | 0.124 | routed sequencer |
 | flow_derate | at least 5 % | 5.00 | 5.00 | routed sequencer |
 | flow_violations | 0 | 0 | 0 | routed sequencer |
-| write_delay (project) | at most 0.17 us | 0.124 | 0.124 | extracted stretcher |
-| after_long_read (project) | at most 6 mV | 0.91 | 1.15 (fast_hot) | extracted stretcher |
+| write_delay (project) | at most 0.17 us | 0.123 | 0.123 | extracted stretcher |
+| after_long_read (project) | at most 6 mV | 1.68 | 2.14 (fast_hot) | extracted stretcher |
 | long_read (project) | at least 3 us | 3.2 | 3.2 | extracted stretcher |
 | pileup_close_full_scale (project) | 0 reads | 0 | 0 | extracted stretcher |
 | pileup_close_small (project) | 0 reads | 0 | 0 | extracted stretcher |
@@ -66,10 +68,18 @@ The power row covers both supplies of the transistor circuits, with the sequence
 nothing. The flow bench prints the sequencer's own power beside it, 59.6 uW at typ from the routed netlist with
 the channel's activity (flow.power_uw), so the channel with its logic draws 4.88 mW. The four planted faults (one
 in the bias circuit, one in the S2 resistor that moves the model's agreement, one in the sequencer's dead time and
-one in the layout script) were each caught in the same run. signoff/pending is empty. Two whole `.ci/run`s of the
-same figures took 29.7 and 31.5 minutes on 8 cores, against an aim of 30.
+one in the layout script) were each caught in the same run. The whole `.ci/run` took 28.6 minutes wall and 195 CPU
+minutes on 8 cores, against an aim of 25 minutes and 170 CPU minutes that is not reached.
 
-Note that the held values at rate sit below the low-rate line, by 58.6 mV at typ and 200 kcps in the model,
+The stability row is not met. The stability bench breaks the stretcher's write loop at 0.1 to 22 uA and its track
+loop both ways at 0.1 to 10 uA, each at 0.4, 1.0 and 1.6 V, beside the shaper, fast shaper, read, buffer and bias
+loops, 55 loops at each corner. At fast_hot on the drawn core the write loop at 0.1 uA reads 41.1 degrees and the
+track loop 42.3 degrees, and every loop meets 45 degrees at typ (46.6) and slow_cold (51.0). A faster write loop
+holds the peak better and a slower one has more margin. The three recorded attempts and their figures are in
+doc/failures.rst, and the row stays in signoff/pending. The held bench also prints the read stage's up node
+against OUT just before each read, 1.52 mV at worst (held.up_offset_mv, fast_hot).
+
+Note that the held values at rate sit below the low-rate line, by 58.5 mV at typ and 200 kcps in the model,
 because the shaper has no DC gain and the channel has no baseline restorer. No row limits this shift. The
 datasheet explains it.
 
