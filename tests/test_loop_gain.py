@@ -130,8 +130,8 @@ def test_loop_without_crossing_prints_fail():
 
 
 def test_failed_operating_point_is_found_in_the_log():
-    assert operating_point_failed((CASES / "stability_transient_op.log").read_text())
-    assert not operating_point_failed((CASES / "stability_gmin_stepping.log").read_text())
+    assert operating_point_failed((CASES / "stability_transient_op.txt").read_text())
+    assert not operating_point_failed((CASES / "stability_gmin_stepping.txt").read_text())
     assert operating_point_failed("DC solution failed -\nLast Node Voltages\n")
 
 
