@@ -21,11 +21,11 @@ logic runs on 1.2 V sg13g2 standard cells.
 
 The table comes from one whole `.ci/run` on a clean clone of commit dc6364e, in which `signoff run` ended in
 SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF OPEN for signoff/squill.toml, because the stability row is
-missed and stands in signoff/pending. The commits after it change comments and documents only, and the held
-bench's print of its up offset, which was run again once at typ. The source column says where
-each figure comes from. "Extracted stretcher" means the channel's transistors with the stretcher core taken from
-its capacitance-only extraction and every other block from its schematic with kit wire loads (cparasitic), which
-signoff labels "schematic" because those blocks are not drawn. The sequencer RTL runs in d_cosim in every
+missed and stands in signoff/pending. The commits after it change comments, documents, plots and the names of two
+test cases, and the held bench's print of its up offset, which was run again once at typ. The source column says
+where each figure comes from. "Extracted stretcher" means the channel's transistors with the stretcher core taken
+from its capacitance-only extraction and every other block from its schematic with kit wire loads (cparasitic),
+which signoff labels "schematic" because those blocks are not drawn. The sequencer RTL runs in d_cosim in every
 whole-channel bench. A figure with seeds is the worst seed.
 
 | Row | Limit | Typ | Worst (corner) | Source |
