@@ -461,5 +461,10 @@ Each block's shortest bench ran once at five crossings of the specification's ra
 -40 C with typical passives, ff at 3.0 V and 85 C, tt at 3.0 V and 85 C, ss devices with the fast passives, and ff
 devices with the slow passives. A first run, made before the read loop's margin repair, showed the read loop at
 42.7 to 45.0 degrees at three crossings. After the repair every judged row was met at every crossing (worst loop
-48.3 degrees, ff at 3.0 V and 85 C), so no crossing became a row of its own. The table and the printed figures are in doc/crossings.rst, and
-``make crossings`` writes it again.
+48.3 degrees, ff at 3.0 V and 85 C), so no crossing became a row of its own. The stability bench then gained the
+stretcher's write loop down to 0.1 uA and its track loop (W1). The rerun on that core misses the stability row at
+three crossings, 38.3 degrees at ff, 3.0 V and 85 C, 40.9 at tt, 3.0 V and 85 C, and 44.4 with ss devices and
+fast passives. The worst loop at each of them is the track loop at the 1.6 V level, and the write loop at 0.1 uA
+reads 42.3 degrees at ff, 3.0 V and 85 C. Every other judged row is met at every crossing. The hot crossings at
+low supply are worse than fast_hot, so a repair of W1 must be checked there too.
+The table and the printed figures are in doc/crossings.rst, and ``make crossings`` writes it again.
