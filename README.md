@@ -69,7 +69,8 @@ nothing. The flow bench prints the sequencer's own power beside it, 59.6 uW at t
 the channel's activity (flow.power_uw), so the channel with its logic draws 4.88 mW. The four planted faults (one
 in the bias circuit, one in the S2 resistor that moves the model's agreement, one in the sequencer's dead time and
 one in the layout script) were each caught in the same run. The whole `.ci/run` took 28.6 minutes wall and 195 CPU
-minutes on 8 cores, against an aim of 25 minutes and 170 CPU minutes that is not reached.
+minutes on 8 cores, against an aim of 25 minutes and 170 CPU minutes that is not reached and stands in
+signoff/pending.
 
 The stability row is not met. The stability bench breaks the stretcher's write loop at 0.1 to 22 uA and its track
 loop both ways at 0.1 to 10 uA, each at 0.4, 1.0 and 1.6 V, beside the shaper, fast shaper, read, buffer and bias
