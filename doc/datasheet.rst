@@ -458,7 +458,7 @@ its schematic with kit wire loads. A figure with seeds is the worst seed.
      - 0.143
      - 0.145 (slow_cold)
      - model against extracted stretcher
-   * - stability, 55 loops, missed
+   * - stability, 59 loops, missed
      - at least 45 deg
      - 46.6
      - 41.1 (fast_hot, write loop at 0.1 uA and 1.0 V)

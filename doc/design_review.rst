@@ -355,7 +355,7 @@ stability bench's own figure at its own point. The cases below were mended in th
        (extracted) the write loop at 0.1 uA reads 41.1 degrees and the track loop 42.3 degrees. A pull-down ratio
        of two gives the track loop 46.1 degrees, but the hold then does not come down in the track that follows
        re-arm at slow_cold. The row stays on the pending list, with the attempts in the failure notes.
-     - stability, every corner (55 loops each).
+     - stability, every corner (59 loops each).
    * - W2
      - droop.py passed a flat OUT, and held_error.py passed a stuck shaper.
      - Hides a failure

@@ -222,22 +222,27 @@ def families(slow_loops, fast_loops):
 
     result += stretcher_families()
 
+    # Read loop and buffer at both ends and the middle of the range, and the bias loop
     parts, loops = [], {}
+    for index, level in enumerate(LEVELS):
+        read, buffer = f"r{index}", f"b{index}"
+        parts.append(f"""
+V{read}_LEVEL {read}_level 0 {level:g}
+X{read}_BIAS vdd 0 {read}_vbn {read}_vbp {read}_vmid {read}_vls {read}_vth bias
+X{read}_ST {read}_level {read}_level {read}_level {read}_drive {read}_fb 0 0 vdd vdd vdd 0 {read}_vbn {read}_vbp vdd 0 stretcher
+X{read}_BUFFER {read}_drive {read}_out {read}_out {read}_vbn {read}_vbp vdd 0 output_buffer
+V{read}_PROBE {read}_out {read}_fb dc 0 ac 1
+C{read}_OUT {read}_out 0 5p
+X{buffer}_BIAS vdd 0 {buffer}_vbn {buffer}_vbp {buffer}_vmid {buffer}_vls {buffer}_vth bias
+X{buffer}_BUFFER {read}_level {buffer}_fb {buffer}_out {buffer}_vbn {buffer}_vbp vdd 0 output_buffer
+V{buffer}_PROBE {buffer}_out {buffer}_fb dc 0 ac 1
+C{buffer}_OUT {buffer}_out 0 5p
+""")
+        loops[f"read_{level_name(level)}"] = (f"v({read}_out)", f"v({read}_fb)", -1)
+        loops[f"buffer_{level_name(level)}"] = (f"v({buffer}_out)", f"v({buffer}_fb)", -1)
     parts.append("""
-VLEVEL level 0 1.0
-XR_BIAS vdd 0 r_vbn r_vbp r_vmid r_vls r_vth bias
-XR_ST level level level r_drive r_fb 0 0 vdd vdd vdd 0 r_vbn r_vbp vdd 0 stretcher
-XR_BUFFER r_drive r_out r_out r_vbn r_vbp vdd 0 output_buffer
-VR_PROBE r_out r_fb dc 0 ac 1
-CR_OUT r_out 0 5p
-XB_BIAS vdd 0 b_vbn b_vbp b_vmid b_vls b_vth bias
-XB_BUFFER level b_fb b_out b_vbn b_vbp vdd 0 output_buffer
-VB_PROBE b_out b_fb dc 0 ac 1
-CB_OUT b_out 0 5p
 XK_BIAS vdd 0 k_vbn k_vbp k_vmid k_vls k_vth bias_probe
 """)
-    loops["read"] = ("v(r_out)", "v(r_fb)", -1)
-    loops["buffer"] = ("v(b_out)", "v(b_fb)", -1)
     loops["bias"] = ("v(k_vbn)", f"v(xk_bias.{PROBE})", 1)
     result.append(("read_bias", parts, loops))
     return result

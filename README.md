@@ -43,7 +43,7 @@ whole-channel bench. A figure with seeds is the worst seed.
 | throughput at 200 kcps (stretch) | at least 50 % | 59.5 | 59.4 (fast_hot) | model |
 | droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.0083 | 0.0217 (fast_hot) | extracted stretcher |
 | model_agreement | at most 0.5 %FS | 0.143 | 0.145 (slow_cold) | model against extracted stretcher |
-| stability, 55 loops, missed | at least 45 deg | 46.6 | 41.1 (fast_hot, write loop at 0.1 uA and 1.0 V) | extracted stretcher |
+| stability, 59 loops, missed | at least 45 deg | 46.6 | 41.1 (fast_hot, write loop at 0.1 uA and 1.0 V) | extracted stretcher |
 | startup | at least 5 uA | 10.19 | 7.44 (slow_cold) | schematic |
 | sequencer_bench | 0 failures | 0 | typ only | RTL around the model |
 | reset_test | 0 unknown outputs | 0 | typ only | RTL in Icarus |
@@ -72,8 +72,8 @@ and 190 CPU minutes on 8 cores, against an aim of 25 minutes and 170 CPU minutes
 signoff/pending.
 
 The stability row is not met. The stability bench breaks the stretcher's write loop at 0.1 to 22 uA and its track
-loop both ways at 0.1 to 10 uA, each at 0.4, 1.0 and 1.6 V, beside the shaper, fast shaper, read, buffer and bias
-loops, 55 loops at each corner. At fast_hot on the drawn core the write loop at 0.1 uA reads 41.1 degrees and the
+loop both ways at 0.1 to 10 uA, and the read loop and the output buffer, each at 0.4, 1.0 and 1.6 V, beside the
+shaper, fast shaper and bias loops, 59 loops at each corner. At fast_hot on the drawn core the write loop at 0.1 uA reads 41.1 degrees and the
 track loop 42.3 degrees, and every loop meets 45 degrees at typ (46.6) and slow_cold (51.0). A faster write loop
 holds the peak better and a slower one has more margin. The three recorded attempts and their figures are in
 doc/failures.rst, and the row stays in signoff/pending. The held bench also prints the read stage's up node
