@@ -20,7 +20,7 @@ XM11 pulldown first VSS VSS sg13_hv_nmos w=6u l=2u  $ first-branch copy sinks fr
 * XM21 draws one VBN unit from the pull-up node in every phase. The write then stops where XM12 carries
 * this current, which is also the read balance, so the pull-up node ends the write where it sits in read.
 XM21 pullup VBN VSS VSS sg13_hv_nmos w=1u l=8u  $ 1.2 uA, long for matching with XM26 and XM40
-XM12 pullup pullup VDD VDD sg13_hv_pmos w=2u l=1u m=2  $ small diode, its pole near 300 Mrad/s at 1.2 uA with the wiring
+XM12 pullup pullup VDD VDD sg13_hv_pmos w=2u l=1u m=2  $ small diode, its pole near 170 Mrad/s at 1.2 uA with the wiring
 
 * class B pull-up, off in read
 XM13 lift pullup source VDD sg13_hv_pmos w=2u l=1u m=6  $ three times XM12, a slower write loop ends below the peak
