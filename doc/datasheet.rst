@@ -373,8 +373,8 @@ figures of the flow and the sequencer's power are in the results below.
 Results
 -------
 
-Every figure below comes from two whole runs of ``.ci/run`` on clean clones of commits dc6364e and db13b36, which
-gave the same figures. In both, ``signoff run`` ended in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF
+Every figure below comes from three whole runs of ``.ci/run`` on clean clones of commits dc6364e, db13b36 and
+0e51683, which gave the same figures (the last with 59 stability loops in place of 55). In both, ``signoff run`` ended in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF
 OPEN for signoff/squill.toml, with the stability row missed and on the pending list. "Extracted stretcher" means
 the channel's transistors with the stretcher core from its capacitance-only extraction and every other block from
 its schematic with kit wire loads. A figure with seeds is the worst seed.

@@ -19,7 +19,8 @@ logic runs on 1.2 V sg13g2 standard cells.
 
 ## Results
 
-The table comes from whole `.ci/run`s on clean clones of commits dc6364e and db13b36, which gave the same figures.
+The table comes from whole `.ci/run`s on clean clones of commits dc6364e, db13b36 and 0e51683, which gave the same
+figures (the last with 59 stability loops in place of 55).
 In both, `signoff run` ended in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF OPEN for
 signoff/squill.toml, because the stability row is missed and stands in signoff/pending. The source column says
 where each figure comes from. "Extracted stretcher" means the channel's transistors with the stretcher core taken
@@ -67,8 +68,8 @@ The power row covers both supplies of the transistor circuits, with the sequence
 nothing. The flow bench prints the sequencer's own power beside it, 59.6 uW at typ from the routed netlist with
 the channel's activity (flow.power_uw), so the channel with its logic draws 4.88 mW. The four planted faults (one
 in the bias circuit, one in the S2 resistor that moves the model's agreement, one in the sequencer's dead time and
-one in the layout script) were each caught in the same run. The two runs took 28.6 and 27.9 minutes wall and 195
-and 190 CPU minutes on 8 cores, against an aim of 25 minutes and 170 CPU minutes that is not reached and stands in
+one in the layout script) were each caught in the same run. The three runs took 28.6, 27.9 and 30.0 minutes wall
+and 195, 190 and 201 CPU minutes on 8 cores, against an aim of 25 minutes and 170 CPU minutes that is not reached and stands in
 signoff/pending.
 
 The stability row is not met. The stability bench breaks the stretcher's write loop at 0.1 to 22 uA and its track
