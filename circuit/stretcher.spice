@@ -17,8 +17,8 @@ XM10 pulldown turn VDD VDD sg13_hv_pmos w=8u l=2u  $ second-branch copy into the
 XM11 pulldown first VSS VSS sg13_hv_nmos w=6u l=2u  $ first-branch copy sinks from the pull-down node
 
 * pull-up node standing current
-* XM21 draws one VBN unit from the pull-up node in every phase. In read the pair balances where XM12
-* carries this current, so the pair's own offset cancels between write and read.
+* XM21 draws one VBN unit from the pull-up node in every phase. The write then stops where XM12 carries
+* this current, which is also the read balance, so the pull-up node ends the write where it sits in read.
 XM21 pullup VBN VSS VSS sg13_hv_nmos w=1u l=8u  $ 1.2 uA, long for matching with XM26 and XM40
 XM12 pullup pullup VDD VDD sg13_hv_pmos w=2u l=1u m=2  $ small diode, its pole near 170 Mrad/s at 1.2 uA with the wiring
 
@@ -34,15 +34,12 @@ XM41 charge charge lift charge sg13_hv_pmos w=2u l=0.5u  $ one-way diode, narrow
 
 * class B pull-down
 XM15 pulldown pulldown VSS VSS sg13_hv_nmos w=1u l=1u  $ small diode, as XM12
-XM16 charge pulldown VSS VSS sg13_hv_nmos w=4u l=1u  $ four times XM15, slews a full-scale hold down within the 0.25 us of track after re-arm
+XM16 charge pulldown VSS VSS sg13_hv_nmos w=3u l=1u  $ three times XM15, slews a full-scale hold down within the 0.25 us of track after re-arm
 
 * pull-down node parked outside track
 XM19 pulldown TRKB VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum clamp
 
 * read output stage
-* XM53 raises the read balance a little above the write balance, so OUT reads above the hold by about
-* 1.5 mV (1.2 to 2.4 mV over the corners). This offsets the mean of the hold switch's pedestal and of
-* lift's fall after the peak, which both pull the held value down by 1 to 3 mV.
 XM22 copy pullup VDD VDD sg13_hv_pmos w=2u l=1u  $ half of XM12, so the copy node runs at twice the current of XM24
 XM23 copy copy VSS VSS sg13_hv_nmos w=4u l=4u  $ large for matching
 XM24 DRIVE copy down VSS sg13_hv_nmos w=2u l=4u  $ half of XM23, so XM22 and XM24 together copy a quarter of XM12
@@ -51,7 +48,6 @@ XM51 DRIVE lateb down VSS sg13_hv_nmos w=1u l=0.6u  $ minimum switch, ties down 
 XM26 turned VBN VSS VSS sg13_hv_nmos w=1u l=8u  $ matches XM21
 XM27 turned turned VDD VDD sg13_hv_pmos w=4u l=8u m=4  $ long for matching
 XM28 up turned VDD VDD sg13_hv_pmos w=4u l=8u  $ a quarter of XM27, as XM22 to XM12, so read balances where write ends
-XM53 up turned VDD VDD sg13_hv_pmos w=1u l=8u  $ trim, a quarter of XM28
 XM29 DRIVE RDB up VDD sg13_hv_pmos w=1u l=0.5u  $ minimum switch, read only
 XM48 OUT RD up VDD sg13_hv_pmos w=1u l=0.5u  $ with XM50, passes XM28's current into OUT outside read
 XM50 OUT RDB up VSS sg13_hv_nmos w=1u l=0.6u  $ NMOS half, holds up within 2 mV of OUT over the whole range
@@ -68,12 +64,12 @@ XM33 inverting lateb OUT VDD sg13_hv_pmos w=4u l=0.5u  $ as XM31
 * The PMOS is off for holds below about 1.1 V, so each half gets its own half-size dummy on the hold. The
 * dummies and the buffer preset switch act only after WR has fallen (late, lateb), so the preset still holds
 * the charge node on 2 pF while the hold switch opens, its charge splits evenly and the dummies take back the hold's half.
-XM34 HOLD WR charge VSS sg13_hv_nmos w=4u l=0.6u  $ twice XM42, its pole with the hold above the track loop's crossover
-XM35 HOLD WRB charge VDD sg13_hv_pmos w=4u l=0.6u  $ twice XM43, passes the top of the range
+XM34 HOLD WR charge VSS sg13_hv_nmos w=2u l=0.6u  $ twice XM42, low on-resistance inside the write loop
+XM35 HOLD WRB charge VDD sg13_hv_pmos w=2u l=0.6u  $ twice XM43, passes the top of the range
 XM36 charge RD OUT VSS sg13_hv_nmos w=1u l=0.6u  $ guard switch, carries no current
 XM37 charge RDB OUT VDD sg13_hv_pmos w=1u l=0.5u  $ guard switch, complement
-XM42 HOLD late HOLD VSS sg13_hv_nmos w=2u l=0.6u  $ dummy of XM34
-XM43 HOLD lateb HOLD VDD sg13_hv_pmos w=2u l=0.6u  $ dummy of XM35
+XM42 HOLD late HOLD VSS sg13_hv_nmos w=1u l=0.6u  $ dummy of XM34
+XM43 HOLD lateb HOLD VDD sg13_hv_pmos w=1u l=0.6u  $ dummy of XM35
 
 * late copies of write
 XM44 late WR VSS VSS sg13_hv_nmos w=4u l=0.6u  $ strong, so late rises only once WR is below 1 V and XM34 is off
@@ -86,6 +82,6 @@ XM38 DRIVE late charge VDD sg13_hv_pmos w=1u l=0.5u  $ minimum switch, opens aft
 XM39 DRIVE lateb charge VSS sg13_hv_nmos w=1u l=0.6u  $ complement
 
 * capacitors
-XC1 HOLD VSS cap_cmim w=51.6u l=51.6u  $ 4 pF hold, keeps the write loop's crossover under the lift pole at 0.1 uA
+XC1 HOLD VSS cap_cmim w=36.5u l=36.5u  $ 2 pF hold
 XC2 DRIVE VSS cap_cmim w=36.5u l=36.5u  $ 2 pF, dominant pole of the read loop
 .ends stretcher

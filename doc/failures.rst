@@ -328,7 +328,7 @@ parent's job server through MAKEFLAGS and ran the stock flow's steps out of orde
 MAKEFLAGS before it starts the flow, and ``make -j3 flow`` gives the same figures as the serial run.
 
 Write loop under 45 degrees at 0.1 uA on the drawn core
--------------------------------------------------------
+--------------------------------------------------------
 Once the stability bench broke the write loop at 0.1 uA, it read 22.3 degrees at fast_hot on the drawn core
 (25.5 degrees with the same circuit on the schematic plus the old wiring as lumped loads, 53 degrees on the bare
 schematic). At 0.1 uA the one-way diode XM41 has about 1.8 uS, so the pole at the lift node falls to a few
@@ -336,15 +336,15 @@ megahertz, under the loop's crossover near 10 MHz. Its capacitance was 12 fF of 
 pull-up node's pole (15.5 uS on 64 fF of devices and 66 fF of wiring) adds another 20 degrees.
 
 The trade is between this margin and the held error. The crossover sets how far the hold lags the shaper's peak,
-and every attempt that slowed the loop raised the full-scale held error. On the kept core at slow_cold with no
-mismatch, the full-scale error of -4.1 mV splits into -1.0 mV of lag at the hold's highest point in write, -2.0 mV
+and every attempt that slowed the loop raised the full-scale held error. On the 2 pF core at slow_cold with no
+mismatch, the full-scale error of -4.1 mV split into -1.0 mV of lag at the hold's highest point in write, -2.0 mV
 as lift falls after the peak and couples through XM41, +0.6 mV as the hold switch opens, and -1.4 mV between
 OUT and the hold in read (signoff sim held, slow_cold, with the hold saved). Each attempt below was run on the
 drawn core at fast_hot for the margin and at slow_cold for the held error.
 
 #. Short local wiring of lift, pull-up and pull-down in the layout (12, 25 and 9 fF). The write loop at 0.1 uA
    reads 41.1 degrees (44.9 at 0.4 V), the track loop 42.3 degrees with the pull-down ratio of three (46.1 with
-   two), and every other loop 45 degrees or more. Held error over 20 seeds at slow_cold 5.82 mV. This is the core that is kept.
+   two), and every other loop 45 degrees or more. Held error over 20 seeds at slow_cold 5.82 mV.
 #. XM12 of one unit, XM13 of three and XM23 of four units of XM24, so the pull-up node and lift carry less
    device capacitance: 42.5 degrees. With the input pair at 6 um instead of 8 um, 45.8 degrees, but held error
    over 20 seeds at slow_cold of 6.64 mV (sample 9, four seeds over 6 mV). A one-way diode of 1 um instead of
@@ -354,13 +354,47 @@ drawn core at fast_hot for the margin and at slow_cold for the held error.
    the sensed path:
    44.5 degrees with the 8 um pair and held error of 10.4 mV at slow_cold sample 19, and 47.7 degrees with the
    6 um pair and 6.15 mV on three seeds. The larger switches inject more charge than the dummies take back.
+#. A larger hold capacitor, with the error centred by a trim. Loop decks on the extracted core with capacitance
+   added at single nodes showed where the phase goes at fast_hot. An ideal short across the hold switch gave the
+   write loop 3.9 degrees and the track loop 6.6 degrees, 10 fF more on lift cost 5 degrees, and 1.5 pF or 2 pF
+   more on the hold gave 48.3 and 50.4 degrees, because the crossover falls under the lift pole. A larger hold
+   also halves the pedestal of the hold switch and the coupling of lift's fall. Every term of the split above is
+   negative, so a trim device beside XM28 (a quarter of it) raised the read balance and moved OUT 1 to 3 mV
+   above the hold. A trim on the write side instead, a fifteenth of XM13 added to lift, raised the write loop's
+   gain and cost 2.5 degrees. Two drawn cores were run through the benches.
+
+   With a 4 pF hold, a pull-down of four times its diode, hold switches and dummies of twice the size and the
+   trim, the stability bench read 49.3 degrees at fast_hot and 54.7 at slow_cold, and at typ the read loop's
+   operating point did not solve without the transient start, so the bench stopped there. Held error
+   over 20 seeds at slow_cold was 8.24 mV on the full-scale pulse and 25.5 mV on the small pulse after re-arm
+   (see the next note). With a 3 pF hold, a pull-down of 3.5 times its diode and XM14 of 16 um, the stability
+   bench read 46.2 degrees at fast_hot, but the held error over 20 seeds at slow_cold was 6.36 mV (sample 8, the
+   small pulses now high), and the read loop's operating point at slow_cold no longer solved without the
+   transient start, so the stability bench stopped. In the same deck at typ, trims of 0.5, 0.6 and 0.7 um did
+   not solve while 0.3 and 1 um did, so the cause was not found. A trim of 0.3 um centres the error too little.
+   The 2 pF core was kept.
+
+   The lag of the hold at the peak grows much faster with the hold than a smooth CR-RC4 pulse of the same
+   peaking time predicted. With the shaper's own pulse the full-scale lag at slow_cold was 6.2 mV at 4 pF
+   (1.5 mV with a smooth pulse and 2 pF added to the kept core), because the write loop runs linear with the hold up to 157 mV behind the
+   rising input, and that delay sets how far the input has fallen when the hold meets it. Loop decks for the
+   held error must therefore be driven by the shaper's own pulse.
 
 Earlier tries on the old wiring pointed the same way. A pull-up ratio of two (XM13 of four units, XM40 of two)
 gave 35.8 degrees and a full-scale held error of 8.4 mV at slow_cold, and a ratio of 1.5 gave 42.6 degrees and
 9.3 mV at fast_hot. A resistor in series with the hold capacitor adds a zero at 1/RC and gave up to 38.6 degrees
 at 16 kOhm, but the sensed voltage then leads the held one, so the lag grows by RC. A first try at a ratio of two
 kept XM40 at three units, and the write then stopped with 0.6 uA of imbalance in the pull-up node, which read as
-6 mV of extra held error. The row stays on the pending list with its best figure.
+6 mV of extra held error.
+
+Hold left high after re-arm with the 4 pF hold
+----------------------------------------------
+With the hold at 4 pF and the pull-down at three times its diode, the held bench's small pulse, which follows a
+full-scale read after 0.25 us of track, was held 30 to 161 mV high at slow_cold over 20 seeds. The pair's tail
+gives about 14 uA at slow_cold, so the pull-down sank 29 uA into 6 pF (hold and the preset drive capacitor) and
+the hold had come down only to about 0.58 V when write began. A pull-down of four times its diode left 30 mV at
+slow_cold without mismatch, and 25.5 mV of held error on one of 20 seeds. Five times settled within 2 mV in a
+deck without mismatch but left the track loop at 44.9 degrees at fast_hot in the loop deck. The hold is 2 pF again, with the pull-down at three times.
 
 Track loop lost margin with a standing current in the pull-down node
 --------------------------------------------------------------------

@@ -648,15 +648,15 @@ def draw(path, nudges):
     row_b = fingers("XM49") + diode + units
     vbn = units
 
-    # pull-up mirror with XM22 at its centre, the read reference with its trim and switch, and the
-    # pull-up's own supply switch. The lift, source and pull-up nodes drop to the channel under the row, which the VBN
+    # pull-up mirror with XM22 at its centre, the read reference with its switch, and the pull-up's own
+    # supply switch. The lift, source and pull-up nodes drop to the channel under the row, which the VBN
     # row shares, so they stay within that channel.
     units = matched(["XM13", "XM12", "XM22"], 1, "VDD")
     route(named(units, "XM13"), s="down", d="down")
     route(named(units, "XM12"), d="down")
     route(dummies(units), g="up")
     pull_up = units
-    reference = matched(["XM27", "XM28"], 1, "VDD") + fingers("XM53")
+    reference = matched(["XM27", "XM28"], 1, "VDD")
     route(named(reference, "XM27"), d="down")
     route(dummies(reference), g="up")
     row_f = units + route(fingers("XM14"), d="down") + reference + fingers("XM29") + fingers("XM48")
@@ -751,12 +751,12 @@ def draw(path, nudges):
         y = core.build_row(row, y)
     right = max(row.x1 for row in rows) + 4000
 
-    # capacitors side by side over the pair, each 3 um from its axis
-    hold_cap, drive_cap = um(devices["XC1"]["w"]), um(devices["XC2"]["w"])
+    # capacitors side by side over the pair, symmetric about its axis
+    cap = um(devices["XC1"]["w"])
     cap_y = y + 9000
-    hold_x = axis - 3000 - hold_cap
-    hold, hold_ground = core.capacitor("XC1", hold_x, cap_y, 2000 + core.fixed["HOLD"] - hold_x, 3700, hold_cap - 4000)
-    drive, drive_ground = core.capacitor("XC2", axis + 3000, cap_y, 4000, 5500, drive_cap - 4000)
+    hold, hold_ground = core.capacitor("XC1", axis - 3000 - cap, cap_y, 2000 + core.fixed["HOLD"] - (axis - 3000 - cap),
+                                       3700, cap - 4000)
+    drive, drive_ground = core.capacitor("XC2", axis + 3000, cap_y, 4000, 5500, cap - 4000)
 
     core.columns(right, ["HOLD", "DRIVE", "VSS"])
     core.wire("HOLD", *hold)
