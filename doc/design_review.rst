@@ -354,7 +354,8 @@ stability bench's own figure at its own point. The cases below were mended in th
        local wiring (12, 25 and 9 fF against 52, 66 and 30 fF), and the pull-down ratio is three. At fast_hot
        (extracted) the write loop at 0.1 uA reads 41.1 degrees and the track loop 42.3 degrees. A pull-down ratio
        of two gives the track loop 46.1 degrees, but the hold then does not come down in the track that follows
-       re-arm at slow_cold. The row stays on the pending list, with the attempts in the failure notes.
+       re-arm at slow_cold. A hold of 3 or 4 pF gave 46.2 or 49.3 degrees, but held errors of 6.36 or 8.24 mV at
+       slow_cold over 20 seeds. The row stays on the pending list, with the attempts in the failure notes.
      - stability, every corner (59 loops each).
    * - W2
      - droop.py passed a flat OUT, and held_error.py passed a stuck shaper.

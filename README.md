@@ -76,7 +76,7 @@ The stability row is not met. The stability bench breaks the stretcher's write l
 loop both ways at 0.1 to 10 uA, and the read loop and the output buffer, each at 0.4, 1.0 and 1.6 V, beside the
 shaper, fast shaper and bias loops, 59 loops at each corner. At fast_hot on the drawn core the write loop at 0.1 uA reads 41.1 degrees and the
 track loop 42.3 degrees, and every loop meets 45 degrees at typ (46.6) and slow_cold (51.0). A faster write loop
-holds the peak better and a slower one has more margin. The three recorded attempts and their figures are in
+holds the peak better and a slower one has more margin. The four recorded attempts and their figures are in
 doc/failures.rst, and the row stays in signoff/pending. The held bench also prints the read stage's up node
 against OUT just before each read, 1.52 mV at worst (held.up_offset_mv, fast_hot).
 
