@@ -22,15 +22,16 @@ READ_TIME = 1.0e-6
 VALID_DELAY = 0.4e-6
 STEP_RISE = 20e-9
 
-# Traces are written on a 1 ns grid. A largest step of 2 ns moves the held values by under 0.05 mV against
-# 1 ns and takes 40% less time.
+# Traces are written on a 1 ns grid. A largest step of 4 ns raised the agreement run's held values by 0.26 mV or
+# less against 2 ns at typ and slow_cold, and lowered the agreement by 0.011 %FS, for 30% less time.
 OUTPUT_STEP = "1n"
-MAX_STEP = "2n"
+MAX_STEP = "4n"
 
 # Shaper fit: one mid-range step
+# The shaper starts from its operating point, so a short flat span before the step gives the baseline.
 SHAPER_ELECTRONS = 5000
-SHAPER_STEP = 1.0e-6
-SHAPER_STOP = 5.0e-6
+SHAPER_STEP = 0.3e-6
+SHAPER_STOP = 4.3e-6
 
 # Stretcher fit: pulses of the synthesised shape at fractions of full scale, the last with a long read
 STRETCHER_FRACTIONS = (0.12, 0.37, 0.62, 0.87)
@@ -47,17 +48,10 @@ TRIGGER_SPACING = 0.5e-6
 AGREEMENT_ELECTRONS = (500, 2000, 3500, 5000, 6500, 8000, 9500)
 
 
-def trim_lines():
-    """Untrimmed code 3 through the level shifters, as in the channel."""
-    return """VTRIM0 trim0_source 0 {vddd}
-VTRIM1 trim1_source 0 {vddd}
-VTRIM2 trim2_source 0 0
-RTRIM0 trim0_source trim0 1k noisy=0
-RTRIM1 trim1_source trim1 1k noisy=0
-RTRIM2 trim2_source trim2 1k noisy=0
-XUPT0 trim0 t0 t0b vddd vdd 0 level_up
-XUPT1 trim1 t1 t1b vddd vdd 0 level_up
-XUPT2 trim2 t2 t2b vddd vdd 0 level_up"""
+# Untrimmed code 3 on the trim pins T0 T1 T2 T0B T1B T2B
+# The pins are tied to the rails, where the channel's level shifters hold them, so that no static shifter is
+# simulated.
+TRIM_PINS = "vdd vdd 0 0 0 vdd"
 
 
 def pwl(points, per_line=6):
@@ -166,12 +160,10 @@ def shaper_deck(header, netlist, wave="shaper_waves.txt", ac_wave="shaper_ac.txt
 .include {ROOT / 'benches' / 'common' / 'preamplifier.sp'}
 
 VDD vdd 0 {{vdd}}
-VDDD vddd 0 {{vddd}}
 XBIAS vdd 0 vbn vbp vmid vls vth bias
-{trim_lines()}
 
 VSTEP step 0 dc 0 ac 1 pwl(0 0 {SHAPER_STEP:.6e} 0 {SHAPER_STEP + STEP_RISE:.6e} {{{SHAPER_ELECTRONS}*electron}})
-XSLOW in shout vmid vls t0 t1 t2 t0b t1b t2b vbn vbp vdd 0 slow_shaper
+XSLOW in shout vmid vls {TRIM_PINS} vbn vbp vdd 0 slow_shaper
 
 * wire and the stretcher input stand-in
 XWSHOUT shout 0 cparasitic c=30f
@@ -294,10 +286,9 @@ def agreement_deck(header, netlist, wave="agreement_waves.txt"):
 VDD vdd 0 {{vdd}}
 VDDD vddd 0 {{vddd}}
 XBIAS vdd 0 vbn vbp vmid vls vth bias
-{trim_lines()}
 
 VSTEP step 0 {staircase(starts, AGREEMENT_ELECTRONS)}
-XSLOW in st_in vmid vls t0 t1 t2 t0b t1b t2b vbn vbp vdd 0 slow_shaper
+XSLOW in st_in vmid vls {TRIM_PINS} vbn vbp vdd 0 slow_shaper
 
 * logic phases, 1 ns edges
 {phase_sources(starts, [READ_TIME] * len(starts))}
