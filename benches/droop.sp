@@ -45,7 +45,8 @@ CLOAD out 0 5p
 .control
 set num_threads=1
 save out rd_logic st_hold
-tran 2n 25.4u
+* A largest step of 10 ns moved the droop by 0.4 uV or less against 2 ns at typ and fast_hot, for a third of the time.
+tran 2n 25.4u 0 10n
 linearize out rd_logic st_hold
 set wr_singlescale
 set wr_vecnames
