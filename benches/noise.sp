@@ -10,7 +10,7 @@ XBIAS vdd 0 vbn vbp vmid vls vth bias
 VHIGH high 0 {vdd}
 
 * Noiseless preamplifier, 5000 e step for the gain
-VSTEP step 0 dc 0 ac 1 pwl(0 0 1u 0 1.02u {5000*6.40871e-6})
+VSTEP step 0 dc 0 ac 1 pwl(0 0 0.3u 0 0.32u {5000*6.40871e-6})
 CDECAY step pre 1u
 RDECAY pre 0 1k noisy=0
 RSOURCE pre in 500 noisy=0
@@ -62,9 +62,9 @@ let write_vrms = onoise_total
 set write_vrms = "$&write_vrms"
 
 * Shaper peak per electron
-tran 2n 3u 0 2n
-meas tran baseline find v(shout) at=0.99u
-meas tran peak max v(shout) from=1u to=3u
+tran 2n 2.3u 0 2n
+meas tran baseline find v(shout) at=0.29u
+meas tran peak max v(shout) from=0.3u to=2.3u
 let volts_per_electron = (peak - baseline)/5000
 let total_vrms = sqrt($shaper_vrms^2 + $read_vrms^2 + $write_vrms^2)
 let enc = total_vrms/volts_per_electron

@@ -25,7 +25,8 @@ VDD vdd 0 {{vdd}}
 XBIAS vdd 0 vbn vbp vmid vls vth bias
 
 * Preamplifier step with its 1 ms decay and source resistance
-VSTEP step 0 pwl(0 0 1u 0 1.02u {amplitude})
+* The shaper starts from its operating point, so the step needs no settling span before it.
+VSTEP step 0 pwl(0 0 0.3u 0 0.32u {amplitude})
 CDECAY step pre 1u
 RDECAY pre 0 1k noisy=0
 RSOURCE pre in 500 noisy=0
@@ -37,7 +38,7 @@ XLOAD shout 0 cparasitic c=100f
 .control
 {conditions}
 save v(pre) v(shout)
-tran 2n 3u 0 2n
+tran 2n 2.3u 0 2n
 wrdata {wave} v(pre) v(shout)
 .endc
 .end
