@@ -53,8 +53,9 @@ XBUFFER drive out out vbn vbp vdd 0 output_buffer
 .control
 set num_threads=1
 save st_in out valid rd_logic xstretcher.up
-* A largest step of 3 ns lowered the held error by 0.030 mV or less against 2 ns on four seeds of slow_cold, and
-* by 0.047 mV against 1 ns on the worst of them, for 15% less time. The trace is written on a 2 ns grid.
+* A largest step of 3 ns lowered the held error by 0.030 mV or less against 2 ns on four seeds of slow_cold, the
+* worst corner, and the full-scale error by 0.11 mV or less on two seeds each of typ and fast_hot, for 15 to 25%
+* less time. The trace is written on a 2 ns grid.
 tran 2n 6.02u 0 3n
 
 * read stage's up node against OUT 5 ns before each read starts, at 1.0, 3.0 and 5.0 us
