@@ -281,25 +281,25 @@ it runs a Poisson record of 20000 pulses at 200 kcps with charges spread over th
      - slow_cold
      - fast_hot
    * - Agreement with the transistors (% of full scale)
-     - 0.143
-     - 0.145
-     - 0.078
+     - 0.133
+     - 0.136
+     - 0.062
    * - Throughput at 200 kcps (%)
      - 59.51
-     - 59.70
-     - 59.44
+     - 59.69
+     - 59.43
    * - Discarded as pile-up at 200 kcps (%)
      - 6.90
-     - 6.68
-     - 6.97
+     - 6.69
+     - 6.98
    * - Shift of the held values at 200 kcps (mV)
      - -58.5
      - -70.0
      - -47.9
    * - Fitted gain (uV/e) and baseline (V)
-     - 119.76, 0.395
-     - 119.64, 0.360
-     - 119.87, 0.432
+     - 119.77, 0.395
+     - 119.65, 0.360
+     - 119.89, 0.432
    * - Fitted threshold (e), trigger delay (ns)
      - 337.5, 18.6
      - 312.5, 21.5
@@ -373,9 +373,8 @@ figures of the flow and the sequencer's power are in the results below.
 Results
 -------
 
-Every figure below comes from three whole runs of ``.ci/run`` on clean clones of commits dc6364e, db13b36 and
-0e51683, which gave the same figures (the last with 59 stability loops in place of 55). In both, ``signoff run`` ended in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF
-OPEN for signoff/squill.toml, with the stability row missed and on the pending list. "Extracted stretcher" means
+Every figure below comes from a whole run of ``.ci/run`` on a clean clone of commit 1f167f8. ``signoff run``
+ended in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF OPEN for signoff/squill.toml, with the stability row missed and on the pending list. "Extracted stretcher" means
 the channel's transistors with the stretcher core from its capacitance-only extraction and every other block from
 its schematic with kit wire loads. A figure with seeds is the worst seed.
 
@@ -405,13 +404,13 @@ its schematic with kit wire loads. A figure with seeds is the worst seed.
      - schematic
    * - held_error, 20 seeds
      - at most 6 mV
-     - 4.45
-     - 5.82 (slow_cold)
+     - 4.37
+     - 5.79 (slow_cold)
      - extracted stretcher
    * - droop at 85 C
      - at most 1 mV
-     - 0.0083
-     - 0.0217 (fast_hot)
+     - 0.0087
+     - 0.0214 (fast_hot)
      - extracted stretcher
    * - linearity
      - at most 0.5 %FS
@@ -450,13 +449,13 @@ its schematic with kit wire loads. A figure with seeds is the worst seed.
      - model
    * - droop_stretch at 85 C (stretch)
      - at most 0.3 mV
-     - 0.0083
-     - 0.0217 (fast_hot)
+     - 0.0087
+     - 0.0214 (fast_hot)
      - extracted stretcher
    * - model_agreement
      - at most 0.5 %FS
-     - 0.143
-     - 0.145 (slow_cold)
+     - 0.133
+     - 0.136 (slow_cold)
      - model against extracted stretcher
    * - stability, 59 loops, missed
      - at least 45 deg
@@ -551,7 +550,7 @@ its schematic with kit wire loads. A figure with seeds is the worst seed.
    * - fast_noise (project), estimate from .noise
      - at most 45 e rms
      - 11.6
-     - 13.8 (fast_hot)
+     - 13.7 (fast_hot)
      - schematic
 
 The channel draws 4.82 mW from both supplies at typ, and the routed sequencer adds 59.6 uW with the channel's

@@ -392,7 +392,10 @@ stability bench's own figure at its own point. The cases below were mended in th
      - CI took 37.7 minutes and 232 CPU minutes on a clean clone, against an aim of 30.
      - Blocks further benches
      - The held, trigger, linearity, pile-up and channel benches simulate less idle time, with every seed, corner,
-       pulse and step kept. The 25-minute aim is not reached. The README gives the measured time.
+       pulse and step kept. The held bench takes a largest step of 3 ns, the model decks 4 ns, the droop bench
+       10 ns and the fast bench 2 ns, each shown on the same corners and seeds against the finer step, and the
+       noise and peaking decks start the shaper's step at 0.3 us. A whole run took 23.0 minutes wall and 155 CPU
+       minutes, and the README gives it.
      - whole CI run.
 
 Sequencer flow

@@ -430,4 +430,19 @@ inside the Verilog around the sequencer. Each gave "time reversal" errors from t
 because clock events reached the logic at time points that the analog solver later rejected. The Verilog clock
 also saved only 15% on the trigger bench, because the analog step still breaks at every digital event. The
 benches keep the pulse clock. An adaptive time step in the held bench saved 32% but moved the full-scale held
-error by 0.3 mV against a 1 ns reference, so the fixed 2 ns step stays.
+error by 0.3 mV against a 1 ns reference, so the held bench keeps a fixed largest step (now 3 ns, which reads
+0.047 mV under a 1 ns reference on the worst slow_cold seed).
+
+Clock edges of 5 ns in the sequencer's pulse clock also gave the time reversal, for only 5% fewer iterations.
+
+Benches that cost less but moved their figures
+----------------------------------------------
+Three further savings were tried and dropped. Removing the trim level shifters from the held bench moved the
+held error of slow_cold seed 2 from 5.816 to 4.906 mV, because mismatch draws follow the netlist's device order
+and every later device got a new sample, so a bench with seeds keeps its device list and order. Model pulses
+2.2 us apart instead of 2.5 us raised the transistors' held values at slow_cold by up to 0.77 mV through the
+previous pulse's tail and the preamplifier's decay, while the model's held values did not move, so the
+agreement figure changed from 0.145 to 0.082 %FS for a reason of the bench and not of the channel. Splitting the model's agreement run into two parallel halves held the second half
+0.7 to 1.5 mV higher without the earlier pulses. The model bench's decks now use a largest step of 4 ns, which
+raises the transistors' held values by up to 0.26 mV and moves the agreement from 0.143 to 0.133 %FS at typ.
+

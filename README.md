@@ -19,11 +19,9 @@ logic runs on 1.2 V sg13g2 standard cells.
 
 ## Results
 
-The table comes from whole `.ci/run`s on clean clones of commits dc6364e, db13b36 and 0e51683, which gave the same
-figures (the last with 59 stability loops in place of 55).
-In both, `signoff run` ended in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF OPEN for
-signoff/squill.toml, because the stability row is missed and stands in signoff/pending. The source column says
-where each figure comes from. "Extracted stretcher" means the channel's transistors with the stretcher core taken
+The table comes from a whole `.ci/run` on a clean clone of commit 1f167f8 with an empty HOME. `signoff run` ended
+in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF OPEN for signoff/squill.toml, because the stability
+row is missed and stands in signoff/pending. The source column says where each figure comes from. "Extracted stretcher" means the channel's transistors with the stretcher core taken
 from its capacitance-only extraction and every other block from its schematic with kit wire loads (cparasitic),
 which signoff labels "schematic" because those blocks are not drawn. The sequencer RTL runs in d_cosim in every
 whole-channel bench. A figure with seeds is the worst seed.
@@ -33,8 +31,8 @@ whole-channel bench. A figure with seeds is the worst seed.
 | channel_typ, gain | 114 to 126 uV/e | 119.82 | 119.82 (typ) | extracted stretcher |
 | channel, gain | 114 to 126 uV/e | 119.82 | 119.73 (slow_cold) to 120.07 (fast_hot) | extracted stretcher |
 | peaking_time, after the 27 C trim | 0.425 to 0.575 us | 0.501 | 0.518 (fast_hot) | schematic |
-| held_error, 20 seeds | at most 6 mV | 4.45 | 5.82 (slow_cold) | extracted stretcher |
-| droop at 85 C | at most 1 mV | 0.0083 | 0.0217 (fast_hot) | extracted stretcher |
+| held_error, 20 seeds | at most 6 mV | 4.37 | 5.79 (slow_cold) | extracted stretcher |
+| droop at 85 C | at most 1 mV | 0.0087 | 0.0214 (fast_hot) | extracted stretcher |
 | linearity | at most 0.5 %FS | 0.054 | 0.071 (slow_cold) | extracted stretcher |
 | noise, estimate from .noise | at most 8 e rms | 5.01 | 5.75 (fast_hot) | extracted stretcher |
 | pileup_close | 0 reads | 0 | 0 | extracted stretcher |
@@ -42,8 +40,8 @@ whole-channel bench. A figure with seeds is the worst seed.
 | trigger_threshold, 10 seeds | at most 1000 e | 400 | 500 (fast_hot) | schematic |
 | power, both supplies of the transistor circuits | at most 13 mW | 4.82 | typ only | extracted stretcher |
 | throughput at 200 kcps (stretch) | at least 50 % | 59.5 | 59.4 (fast_hot) | model |
-| droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.0083 | 0.0217 (fast_hot) | extracted stretcher |
-| model_agreement | at most 0.5 %FS | 0.143 | 0.145 (slow_cold) | model against extracted stretcher |
+| droop_stretch at 85 C (stretch) | at most 0.3 mV | 0.0087 | 0.0214 (fast_hot) | extracted stretcher |
+| model_agreement | at most 0.5 %FS | 0.133 | 0.136 (slow_cold) | model against extracted stretcher |
 | stability, 59 loops, missed | at least 45 deg | 46.6 | 41.1 (fast_hot, write loop at 0.1 uA and 1.0 V) | extracted stretcher |
 | startup | at least 5 uA | 10.19 | 7.44 (slow_cold) | schematic |
 | sequencer_bench | 0 failures | 0 | typ only | RTL around the model |
@@ -62,15 +60,14 @@ whole-channel bench. A figure with seeds is the worst seed.
 | trigger_release, 10 seeds (project) | 0 steps | 0 | 0 | schematic |
 | trim_code_range (project) | codes 1 to 6 | 3 | 1 (slow_cold), 6 (fast_hot) | schematic |
 | bias_loop (project) | at most -1 dB | -2.19 | -2.19 | schematic |
-| fast_noise (project), estimate from .noise | at most 45 e rms | 11.6 | 13.8 (fast_hot) | schematic |
+| fast_noise (project), estimate from .noise | at most 45 e rms | 11.6 | 13.7 (fast_hot) | schematic |
 
 The power row covers both supplies of the transistor circuits, with the sequencer's RTL in d_cosim drawing
 nothing. The flow bench prints the sequencer's own power beside it, 59.6 uW at typ from the routed netlist with
 the channel's activity (flow.power_uw), so the channel with its logic draws 4.88 mW. The four planted faults (one
 in the bias circuit, one in the S2 resistor that moves the model's agreement, one in the sequencer's dead time and
-one in the layout script) were each caught in the same run. The three runs took 28.6, 27.9 and 30.0 minutes wall
-and 195, 190 and 201 CPU minutes on 8 cores, against an aim of 25 minutes and 170 CPU minutes that is not reached and stands in
-signoff/pending.
+one in the layout script) were each caught in the same run. The run took 23.0 minutes wall and 155 CPU minutes
+(153.6 user and 1.4 system) on 8 cores, within the aim of 25 minutes and 170 CPU minutes.
 
 The stability row is not met. The stability bench breaks the stretcher's write loop at 0.1 to 22 uA and its track
 loop both ways at 0.1 to 10 uA, and the read loop and the output buffer, each at 0.4, 1.0 and 1.6 V, beside the
