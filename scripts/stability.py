@@ -222,11 +222,12 @@ def families(slow_loops, fast_loops):
 
     result += stretcher_families()
 
-    # Read loop and buffer at both ends and the middle of the range, and the bias loop
-    parts, loops = [], {}
+    # Read loop and buffer at both ends and the middle of the range, one deck per level, and the bias loop.
+    # In one deck together the three read stages had no DC solution at ss, 3.0 V and -40 C with typical
+    # passives, although each alone solves at once.
     for index, level in enumerate(LEVELS):
         read, buffer = f"r{index}", f"b{index}"
-        parts.append(f"""
+        parts = [f"""
 V{read}_LEVEL {read}_level 0 {level:g}
 X{read}_BIAS vdd 0 {read}_vbn {read}_vbp {read}_vmid {read}_vls {read}_vth bias
 X{read}_ST {read}_level {read}_level {read}_level {read}_drive {read}_fb 0 0 vdd vdd vdd 0 {read}_vbn {read}_vbp vdd 0 stretcher
@@ -237,14 +238,14 @@ X{buffer}_BIAS vdd 0 {buffer}_vbn {buffer}_vbp {buffer}_vmid {buffer}_vls {buffe
 X{buffer}_BUFFER {read}_level {buffer}_fb {buffer}_out {buffer}_vbn {buffer}_vbp vdd 0 output_buffer
 V{buffer}_PROBE {buffer}_out {buffer}_fb dc 0 ac 1
 C{buffer}_OUT {buffer}_out 0 5p
-""")
-        loops[f"read_{level_name(level)}"] = (f"v({read}_out)", f"v({read}_fb)", -1)
-        loops[f"buffer_{level_name(level)}"] = (f"v({buffer}_out)", f"v({buffer}_fb)", -1)
-    parts.append("""
+"""]
+        loops = {f"read_{level_name(level)}": (f"v({read}_out)", f"v({read}_fb)", -1),
+                 f"buffer_{level_name(level)}": (f"v({buffer}_out)", f"v({buffer}_fb)", -1)}
+        result.append((f"read_{level_name(level)}", parts, loops))
+    parts = ["""
 XK_BIAS vdd 0 k_vbn k_vbp k_vmid k_vls k_vth bias_probe
-""")
-    loops["bias"] = ("v(k_vbn)", f"v(xk_bias.{PROBE})", 1)
-    result.append(("read_bias", parts, loops))
+"""]
+    result.append(("bias", parts, {"bias": ("v(k_vbn)", f"v(xk_bias.{PROBE})", 1)}))
     return result
 
 
