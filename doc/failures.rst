@@ -396,6 +396,14 @@ the hold had come down only to about 0.58 V when write began. A pull-down of fou
 slow_cold without mismatch, and 25.5 mV of held error on one of 20 seeds. Five times settled within 2 mV in a
 deck without mismatch but left the track loop at 44.9 degrees at fast_hot in the loop deck. The hold is 2 pF again, with the pull-down at three times.
 
+Read loops in one deck had no operating point at a crossing
+-----------------------------------------------------------
+Once the stability bench ran the read loop and the output buffer at three levels in one deck, ``make crossings``
+stopped at ss, 3.0 V and -40 C with typical passives, because the deck had no DC solution without the transient
+start. Each level's part of that deck solved at once on its own, so the fault was the solver's gmin stepping on
+the larger matrix and not the circuit. The read loop and buffer now run in one deck per level, as the write and
+track loops do, and the bias loop in a deck of its own. The 59 margins at the three corners are unchanged.
+
 Track loop lost margin with a standing current in the pull-down node
 --------------------------------------------------------------------
 A 0.6 uA source into the pull-down node made both halves conduct at balance in track, so the diode poles no
