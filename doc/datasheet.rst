@@ -373,8 +373,9 @@ figures of the flow and the sequencer's power are in the results below.
 Results
 -------
 
-Every figure below comes from a whole run of ``.ci/run`` on a clean clone of commit 1f167f8. ``signoff run``
-ended in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF OPEN for signoff/squill.toml, with the stability row missed and on the pending list. "Extracted stretcher" means
+Every figure below comes from two whole runs of ``.ci/run`` on clean clones of commits 1f167f8 and 5141591,
+which gave the same figures. In both, ``signoff run`` ended in SIGNOFF PASS for signoff/stretcher.toml and in
+SIGNOFF OPEN for signoff/squill.toml, with the stability row missed and on the pending list. "Extracted stretcher" means
 the channel's transistors with the stretcher core from its capacitance-only extraction and every other block from
 its schematic with kit wire loads. A figure with seeds is the worst seed.
 

@@ -394,8 +394,8 @@ stability bench's own figure at its own point. The cases below were mended in th
      - The held, trigger, linearity, pile-up and channel benches simulate less idle time, with every seed, corner,
        pulse and step kept. The held bench takes a largest step of 3 ns, the model decks 4 ns, the droop bench
        10 ns and the fast bench 2 ns, each shown on the same corners and seeds against the finer step, and the
-       noise and peaking decks start the shaper's step at 0.3 us. A whole run took 23.0 minutes wall and 155 CPU
-       minutes, and the README gives it.
+       noise and peaking decks start the shaper's step at 0.3 us. Two whole runs took 23.0 and 20.6 minutes wall
+       and 155 and 142 CPU minutes, and the README gives them.
      - whole CI run.
 
 Sequencer flow

@@ -19,9 +19,9 @@ logic runs on 1.2 V sg13g2 standard cells.
 
 ## Results
 
-The table comes from a whole `.ci/run` on a clean clone of commit 1f167f8 with an empty HOME. `signoff run` ended
-in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF OPEN for signoff/squill.toml, because the stability
-row is missed and stands in signoff/pending. The source column says where each figure comes from. "Extracted stretcher" means the channel's transistors with the stretcher core taken
+The table comes from whole `.ci/run`s on clean clones of commits 1f167f8 and 5141591 with an empty HOME, which
+gave the same figures. In both, `signoff run` ended in SIGNOFF PASS for signoff/stretcher.toml and in SIGNOFF OPEN
+for signoff/squill.toml, because the stability row is missed and stands in signoff/pending. The source column says where each figure comes from. "Extracted stretcher" means the channel's transistors with the stretcher core taken
 from its capacitance-only extraction and every other block from its schematic with kit wire loads (cparasitic),
 which signoff labels "schematic" because those blocks are not drawn. The sequencer RTL runs in d_cosim in every
 whole-channel bench. A figure with seeds is the worst seed.
@@ -66,8 +66,8 @@ The power row covers both supplies of the transistor circuits, with the sequence
 nothing. The flow bench prints the sequencer's own power beside it, 59.6 uW at typ from the routed netlist with
 the channel's activity (flow.power_uw), so the channel with its logic draws 4.88 mW. The four planted faults (one
 in the bias circuit, one in the S2 resistor that moves the model's agreement, one in the sequencer's dead time and
-one in the layout script) were each caught in the same run. The run took 23.0 minutes wall and 155 CPU minutes
-(153.6 user and 1.4 system) on 8 cores, within the aim of 25 minutes and 170 CPU minutes.
+one in the layout script) were each caught in both runs. The two runs took 23.0 and 20.6 minutes wall and 155 and 142
+CPU minutes (user and system) on 8 cores, within the aim of 25 minutes and 170 CPU minutes.
 
 The stability row is not met. The stability bench breaks the stretcher's write loop at 0.1 to 22 uA and its track
 loop both ways at 0.1 to 10 uA, and the read loop and the output buffer, each at 0.4, 1.0 and 1.6 V, beside the
