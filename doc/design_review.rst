@@ -470,5 +470,6 @@ stretcher's write loop down to 0.1 uA and its track loop (W1). The rerun on that
 three crossings, 38.3 degrees at ff, 3.0 V and 85 C, 40.9 at tt, 3.0 V and 85 C, and 44.4 with ss devices and
 fast passives. The worst loop at each of them is the track loop at the 1.6 V level, and the write loop at 0.1 uA
 reads 42.3 degrees at ff, 3.0 V and 85 C. Every other judged row is met at every crossing. The hot crossings at
-low supply are worse than fast_hot, so a repair of W1 must be checked there too.
+low supply are worse than fast_hot, so a repair of W1 must be checked there too. A later rerun, with the read
+loops in one deck per level and the faster benches' time steps, gave the same margins.
 The table and the printed figures are in doc/crossings.rst, and ``make crossings`` writes it again.
