@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout layout-png test signoff channel plots bench check check-tests clean crossings flow model throughput
+.PHONY: all rtl layout layout-png test signoff channel plots bench check check-tests clean crossings held-crossings flow model throughput
 
 all: rtl layout
 
@@ -88,6 +88,11 @@ flow:
 # Shortest bench of each block at the crossings of the ranges, outside CI; rewrites doc/crossings.rst
 crossings: rtl
 	$(PYTHON) scripts/crossings.py
+
+# Held bench over 20 mismatch samples at each crossing of supply, temperature and process, outside CI;
+# rewrites doc/held_crossings.rst
+held-crossings: rtl layout
+	$(PYTHON) scripts/held_crossings.py
 
 clean:
 	rm -rf $(BUILD)

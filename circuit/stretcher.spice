@@ -2,8 +2,8 @@
 .subckt stretcher IN HOLD SENSE DRIVE OUT TRK WR RD TRKB WRB RDB VBN VBP VDD VSS
 
 * input pair
-XM1 first SENSE tail tail sg13_hv_pmos w=8u l=0.5u  $ short, so little channel charge moves onto the hold when read starts
-XM2 second inverting tail tail sg13_hv_pmos w=8u l=0.5u  $ matches XM1, body to source for the 0.4 to 1.6 V range
+XM1 first SENSE tail tail sg13_hv_pmos w=6u l=0.5u  $ short, so little channel charge moves onto the hold when read starts; 6 um for the write loop's margin
+XM2 second inverting tail tail sg13_hv_pmos w=6u l=0.5u  $ matches XM1, body to source for the 0.4 to 1.6 V range
 XM3 tail VBP VDD VDD sg13_hv_pmos w=4u l=2u m=2  $ two bias units, 20 uA
 
 * branch loads and copies
@@ -78,8 +78,10 @@ XM46 lateb late VSS VSS sg13_hv_nmos w=1u l=0.6u  $ minimum inverter
 XM47 lateb late VDD VDD sg13_hv_pmos w=2u l=0.5u  $ minimum inverter
 
 * buffer input preset to the hold outside read
-XM38 DRIVE late charge VDD sg13_hv_pmos w=1u l=0.5u  $ minimum switch, opens after the hold switch
-XM39 DRIVE lateb charge VSS sg13_hv_nmos w=1u l=0.6u  $ complement
+* XM38 and XM39 take the hold switch's sizes, so drive and the hold follow the charge node with one time
+* constant over the whole range and supply, and they share no charge once write stops.
+XM38 DRIVE late charge VDD sg13_hv_pmos w=2u l=0.6u  $ as XM35, so drive lags charge as the hold does
+XM39 DRIVE lateb charge VSS sg13_hv_nmos w=2u l=0.6u  $ as XM34, opens after the hold switch
 
 * capacitors
 XC1 HOLD VSS cap_cmim w=36.5u l=36.5u  $ 2 pF hold

@@ -161,9 +161,16 @@ class Unit:
         gx0, gx1 = self.gate.left, self.gate.right
         gc = (gx0 + gx1) // 2
         local = []
+        side = self.active.right + 600
         for stripe, terminal in zip(self.stripes, ("s", "d")):
             cx = stripe.center().x
-            if self.turned or self.sides[terminal] == "up":
+            if self.tied and terminal == "d":
+                # A diode's drain rises at its gate strap, away from the source's drop. Each femtofarad
+                # between lift and charge takes about 0.4 mV off a full-scale hold as lift falls after the peak.
+                cy = stripe.top - PAD // 2 - 40
+                shapes.append(("Metal1", db.Box(stripe.left, cy - PAD // 2, side + PAD // 2, stripe.top)))
+                cx = side
+            elif self.turned or self.sides[terminal] == "up":
                 cy = stripe.top - PAD // 2 - 40
                 shapes.append(("Metal1", db.Box(cx - PAD // 2, cy - PAD // 2, cx + PAD // 2, stripe.top)))
             else:
@@ -187,7 +194,6 @@ class Unit:
         if self.tied:
             # Metal2 strap round the drain side, so a diode needs no track for its gate
             _, dx, dy = local[1]
-            side = self.active.right + 600
             shapes.append(("Metal2", db.Box(gc - PAD // 2, cy - PAD // 2, side + PAD // 2, cy + PAD // 2)))
             shapes.append(("Metal2", db.Box(side - PAD // 2, cy - PAD // 2, side + PAD // 2, dy + PAD // 2)))
             shapes.append(("Metal2", db.Box(dx - PAD // 2, dy - PAD // 2, side + PAD // 2, dy + PAD // 2)))
